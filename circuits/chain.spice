@@ -2,8 +2,6 @@
 * chain.spice   launch buffer, dummy cores and sixteen delay units
 * ---------------------------------------------------------------------------
 
-.include circuits/core.spice
-
 * line driver, one for each divider control line
 .subckt linedrv a y vdd vss
 XMN1  mid  a    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ light load on the sequencer's cell
@@ -12,7 +10,7 @@ XMN2  y    mid  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ 0.2 pF line in
 XMP2  y    mid  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 .ends linedrv
 
-.subckt chain fire e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 vdd vss
+.subckt chain fire e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
 + pu_n0 pu_n1 pu_n2 pu_n3 pu_n4 pu_n5 pu_n6 pu_n7
 + pu_n8 pu_n9 pd0 pd1 pd2 pd3 pd4 pd5
 + pd6 pd7 pd8 pd9 rchg_n share share_n
@@ -73,25 +71,25 @@ CWrchg_n   rchg_n_b  vss  150f
 CWshare    share_b  vss  150f
 CWshare_n  share_n_b  vss  150f
 
-* cores
-XDF   din  dfo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU0   dfo  e0   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU1   e0   e1   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU2   e1   e2   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU3   e2   e3   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU4   e3   e4   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU5   e4   e5   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU6   e5   e6   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU7   e6   e7   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU8   e7   e8   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU9   e8   e9   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU10  e9   e10  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU11  e10  e11  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU12  e11  e12  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU13  e12  e13  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU14  e13  e14  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XU15  e14  e15  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
-XDE   e15  deo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b core
+* cores; odd reservoirs feed the pair cells
+XDF   din  dfo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b rdf core
+XU0   dfo  e0   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res0 core
+XU1   e0   e1   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r0 core
+XU2   e1   e2   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res2 core
+XU3   e2   e3   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r1 core
+XU4   e3   e4   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res4 core
+XU5   e4   e5   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r2 core
+XU6   e5   e6   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res6 core
+XU7   e6   e7   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r3 core
+XU8   e7   e8   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res8 core
+XU9   e8   e9   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r4 core
+XU10  e9   e10  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res10 core
+XU11  e10  e11  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r5 core
+XU12  e11  e12  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res12 core
+XU13  e12  e13  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r6 core
+XU14  e13  e14  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res14 core
+XU15  e14  e15  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r7 core
+XDE   e15  deo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b rde core
 
 * unit-to-unit wire estimates
 CWdfo      dfo  vss  2f

@@ -5,7 +5,7 @@
 .subckt core in out vdd vss
 + pu_n0 pu_n1 pu_n2 pu_n3 pu_n4 pu_n5 pu_n6 pu_n7 pu_n8 pu_n9
 + pd0   pd1   pd2   pd3   pd4   pd5   pd6   pd7   pd8   pd9
-+ rchg_n share share_n
++ rchg_n share share_n res
 
 * delay unit
 XMN     out  in    vss  vss  sg13_lv_nmos  w=16u   l=0.18u  ng=8    $ 2.9 um2 gate for 1 % delay sigma at 0.85 V
@@ -16,7 +16,7 @@ XCR1    res  vss   cap_cmim  w=22u     l=22u                      $ C_R 2.39 pF 
 XCR2    res  vss   cap_cmim  w=22u     l=22u
 XCR3    res  vss   cap_cmim  w=22u     l=22u
 XCR4    res  vss   cap_cmim  w=11.5u   l=11.5u
-XMR     res  rchg_n vdd vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1    $ small drain keeps vdd coupling into res near 0.3 fF
+XMR     res  rchg_n vdd vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1    $ C_R to 0.1 LSB in three 50 MHz cycles; drain adds 0.7 fF from vdd
 Cres    res  vss   10f                                             $ wire estimate, unit and switch landings
 
 * fine bits, one minimum MIM each
@@ -32,6 +32,15 @@ XC6     n6   vss   cap_cmim  w=1.14u   l=1.14u  m=64
 XC7     n7   vss   cap_cmim  w=1.14u   l=1.14u  m=128
 XC8     n8   vss   cap_cmim  w=1.14u   l=1.14u  m=256
 XC9     n9   vss   cap_cmim  w=1.14u   l=1.14u  m=512
+
+* carry trims: each covers the fixed switch and landing charge of the bits
+* below it, so every carry steps forward by about 0.5 LSB
+XT4     n4   vss   cap_cmim  w=1.26u   l=1.26u                     $ 2.6 fF
+XT5     n5   vss   cap_cmim  w=1.85u   l=1.85u                     $ 5.4 fF
+XT6     n6   vss   cap_cmim  w=2.73u   l=2.73u                     $ 11.6 fF
+XT7     n7   vss   cap_cmim  w=3.93u   l=3.93u                     $ 24 fF
+XT8     n8   vss   cap_cmim  w=5.6u    l=5.6u                      $ 48 fF
+XT9     n9   vss   cap_cmim  w=7.98u   l=7.98u                     $ 97 fF
 
 * node landings, 0.3 fF fixed plus 0.05 fF per fine cell
 Cn0     n0   vss   0.35f

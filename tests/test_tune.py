@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# test_tune.py   tuning curve composition and its figures
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import tune
+
+
+def test_pchip_is_exact_on_a_line_and_close_on_a_curve():
+    x = np.linspace(0.6, 1.2, 17)
+    assert np.allclose(tune.pchip(x, 3 * x + 1, [0.61, 0.95]), [2.83, 3.85])
+    fine = np.linspace(0.6, 1.2, 500)
+    assert np.max(np.abs(tune.pchip(x, x ** 3, fine) - fine ** 3)) < 1e-3
+
+
+def test_pchip_outside_the_samples_fails():
+    with pytest.raises(ValueError):
+        tune.pchip([0, 1, 2], [0, 1, 2], [3])
+    with pytest.raises(ValueError):
+        tune.pchip([0, 2, 1], [0, 1, 2], [1])
+
+
+def test_composition_of_linear_parts_gives_the_known_step():
+    words = np.arange(1024)
+    vres = 0.6 + words * 0.5e-3                       # 0.5 mV per LSB
+    vsamples = np.linspace(0.6, 0.6 + 1023 * 0.5e-3, 16)
+    carrier = tune.compose(vres, vsamples, 25e9 * vsamples - 9e9)
+    figures = tune.figures(carrier)
+    assert figures["step_max"] == pytest.approx(12.5e6, rel=1e-6)
+    assert figures["step_min"] == pytest.approx(12.5e6, rel=1e-6)
+    assert figures["fmin"] == pytest.approx(6.0e9)
+
+
+def test_backward_carry_is_found_and_named():
+    carrier = np.arange(1024) * 10e6
+    carrier[512:] -= 25e6                               # carry 511/512 steps back by 15 MHz
+    carrier[16:] += 8e6                                  # carry 15/16 steps 18 MHz
+    figures = tune.figures(carrier)
+    assert figures["step_min"] == pytest.approx(-15e6)
+    assert figures["word_step_min"] == 511
+    assert figures["carry_511"] == pytest.approx(-15e6)
+    assert figures["step_max"] == pytest.approx(18e6)
+    assert figures["word_step_max"] == 15
+
+
+def test_largest_step_is_found_in_either_order():
+    rising = np.cumsum([0.0] + [10e6] * 100 + [20e6] + [10e6] * 100)
+    falling_first = np.cumsum([0.0] + [20e6] + [10e6] * 200)
+    assert tune.figures(rising)["step_max"] == pytest.approx(20e6)
+    assert tune.figures(falling_first)["step_max"] == pytest.approx(20e6)
+
+
+def test_duplicate_samples_fail():
+    with pytest.raises(ValueError):
+        tune.compose([0.7], [0.6, 0.7, 0.7], [1, 2, 3])
