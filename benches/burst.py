@@ -18,8 +18,11 @@ FULL = [7] * 8
 SHAPED = [1, 3, 5, 7, 7, 5, 3, 1]
 
 RESET = 100e-9
-TRIGGERS = (300e-9, 700e-9, 1200e-9, 1600e-9)
-STOP = 1950e-9
+TRIGGERS = (300e-9, 700e-9, 1350e-9, 1750e-9)
+# new word and shape in IDLE; none inside the 500 ns energy period after the
+# second trigger, so that period holds one burst and its own refresh
+CHANGES = (0.0, 600e-9, 1210e-9, 1650e-9)
+STOP = 2100e-9
 ENERGY_PERIOD = 500e-9
 WINDOW = 400e-9                                       # trigger to end of its burst
 SUB_PULSES = 8
@@ -44,14 +47,12 @@ def stimulus(setting, words):
         trig += [(at, 1), (at + 3 * deck.CLK_PERIOD, 0)]
     lines += deck.source("trig", "trig", trig, vdd, 100)
 
-    # new word and shape set in IDLE, 300 ns after each trigger
     sequence = [(words[6.5e9], FULL), (words[7.5e9], FULL), (words[8.0e9], FULL), (words[7.5e9], SHAPED)]
-    changes = [0] + [at + 300e-9 for at in TRIGGERS[:-1]]
     for b in range(10):
-        levels = [(at, deck.bits(word, 10)[b]) for at, (word, _) in zip(changes, sequence)]
+        levels = [(at, deck.bits(word, 10)[b]) for at, (word, _) in zip(CHANGES, sequence)]
         lines += deck.source(f"tune{b}", f"tune{b}", levels, vdd, 1000)
     for k in range(24):
-        levels = [(at, shape_bits(shape)[k]) for at, (_, shape) in zip(changes, sequence)]
+        levels = [(at, shape_bits(shape)[k]) for at, (_, shape) in zip(CHANGES, sequence)]
         lines += deck.source(f"shape{k}", f"shape{k}", levels, vdd, 1000)
 
     tune = " ".join(f"tune{b}" for b in range(10))
@@ -130,8 +131,12 @@ def main():
 
     main_burst = pa_bursts[1]
     deck.figure("fc_ghz", 1e-9 / edges.periods(main_burst).mean())
-    deck.figure("period_var_pct", edges.spread_pct(edges.periods(main_burst)))
-    deck.figure("period_var_shaped_pct", edges.spread_pct(edges.periods(pa_bursts[3])))
+    full = edges.spread_pct(edges.periods(main_burst))
+    shaped = edges.spread_pct(edges.periods(pa_bursts[3]))
+    deck.figure("period_var_full_pct", full)
+    deck.figure("period_var_shaped_pct", shaped)
+    # the product sends shaped bursts too, so the row takes the larger spread
+    deck.figure("period_var_pct", max(full, shaped))
     for k in range(3):
         slice_burst = burst_instants(time, raw.vector(vectors, f"v(xdut.s{k})"), fire_rises[1:2])[0]
         if len(slice_burst) == SUB_PULSES:
@@ -143,8 +148,8 @@ def main():
     trigger = TRIGGERS[1]
     deck.figure("supply_energy_pj", 1e12 * energy.supply_energy(time, raw.vector(vectors, "v(vdd)"), supply,
                                                                 trigger, trigger + ENERGY_PERIOD))
-    shaped = fire_rises[3]
-    deck.figure("pulse_energy_shaped_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, shaped, shaped + 10e-9))
+    later = fire_rises[3]
+    deck.figure("pulse_energy_shaped_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, later, later + 10e-9))
 
     # reservoirs over the main burst
     for unit in RESERVOIRS:

@@ -1,0 +1,71 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met on the way, with cause and fix
+.. ---------------------------------------------------------------------------
+
+===============
+Design failures
+===============
+
+Each entry names the block, what went wrong, its cause and the fix. Figures
+come from block benches at the typical corner unless a corner is named.
+
+1. Core, unit too slow
+   A unit of 2/4 um at l = 0.5 um, chosen for gate area, ran the chain at
+   2.4 GHz from a 1.0 V reservoir. The delay of a self-loaded inverter grows
+   with the square of its length. Fixed with l = 0.18 um and 16/32 um of
+   width, which keeps 2.9 um2 of NMOS gate for the mismatch row and reaches
+   7.5 GHz near a 0.9 V reservoir.
+
+2. Core, backward carries
+   With minimum switches every plate node carried about 0.9 fF of switch
+   junction and landing that does not scale with the bit weight. The carry
+   15/16 stepped back by 0.15 mV (0.28 LSB) and the higher carries further.
+   Fixed with carry trims on bits 4 to 9 (2.6 to 97 fF of MIM), each
+   covering the fixed charge of the bits below, which leaves every carry
+   0.24 to 0.49 mV forward at typical and 0.13 to 0.49 mV at fast_cold.
+
+3. Core, reservoir recharge too slow
+   A 0.5 um recharge device left C_R about 2 % short of vdd after 40 ns of
+   IDLE, so V_res depended on the previous word and steps ranged from 0.3
+   to 0.86 mV. Fixed with a 1.5 um device (4.8 ns to recharge C_R), which
+   adds about 0.7 fF of coupling from vdd into the reservoir.
+
+4. Combiner, pair cell sensing with NMOS gates only
+   A pair cell whose e inputs drove NMOS gates against a vddc pull-up fired
+   only above about 0.65 V_res, because the lv threshold (0.5 V at typical)
+   lies above V_res/2. Both inputs of a pair stay above 0.65 V_res for only
+   39 ps, so no sub-pulse formed, and its keeper left 4.6 uA flowing at
+   rest. Fixed by running the pair cell's first gates from the reservoir of
+   the pair's odd unit: the core has a res port and the chain brings out the
+   eight odd reservoirs.
+
+5. PA, long pre-drivers into a low load
+   A matching network that presented 22 ohm at the slice drive nodes needed
+   40/76 um output devices and seven-stage tapers from the 1u/2u input
+   inverter. The 62.5 to 77 ps pulses shrank along the taper: 0.56 pJ at
+   typical and 0.25 pJ at slow_hot. Spare output inverters, added to even
+   the slice loads, left 6 ps of slice skew.
+
+6. PA, decoupling wired as diodes
+   Thick-oxide devices meant as rail capacitors had drain and gate on the
+   same rail and conducted 0.8 mA at rest. A MOS capacitor has its gate on
+   one plate and source, drain and bulk together on the other.
+
+7. Bias, slow settling after a supply ramp
+   A plain beta multiplier with 2 pF on each node settled in 2.9 us after a
+   supply ramp, because its loop gain near the operating point is about 2/3.
+   Fixed with boosted copies switched in during a window timed by the cell's
+   own current, and a separate shorter kick into vbn.
+
+8. Bias, long core devices out of saturation
+   Single long devices put the mirror in triode at 1.2 V (7.6 % current
+   change for 60 mV of supply) and spread vbn from 0.74 to 0.87 V. Fixed
+   with stacks of four l = 0.13 um devices, which also give the cell the
+   PA's own threshold.
+
+9. Bias, start-up charge on vbn
+   Switching the boost copies at their sources while they were long devices
+   dumped their channel charge onto vbn (33 mV). Fixed once the devices were
+   short stacks with little gate area. The window's discharge current, drawn
+   through its timing MIM, read as bias current until a latch pulled the
+   window to ground as soon as it tripped.
