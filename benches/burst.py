@@ -121,35 +121,38 @@ def main():
     antenna_errors = pulses.burst_errors(TRIGGERS, bursts, SUB_PULSES, WINDOW)
     deck.figure("burst_errors", max(pa_errors, antenna_errors))
 
-    # carrier of each burst at the PA output
+    # carrier of each complete burst at the PA output
     for target, found in zip(TARGETS + (7.5e9,), pa_bursts):
-        if len(found) >= 2:
+        if len(found) == SUB_PULSES:
             name = f"fc_{target / 1e9:.1f}".replace(".", "p") + "_ghz"
             deck.figure(name, 1e-9 / edges.periods(found).mean())
-    if len(pa_bursts) < 4 or len(pa_bursts[1]) != SUB_PULSES or len(pa_bursts[3]) != SUB_PULSES:
-        raise deck.RunError("the 7.5 GHz bursts are not complete; no period or energy figure")
-
-    main_burst = pa_bursts[1]
-    deck.figure("fc_ghz", 1e-9 / edges.periods(main_burst).mean())
-    full = edges.spread_pct(edges.periods(main_burst))
-    shaped = edges.spread_pct(edges.periods(pa_bursts[3]))
-    deck.figure("period_var_full_pct", full)
-    deck.figure("period_var_shaped_pct", shaped)
-    # the product sends shaped bursts too, so the row takes the larger spread
-    deck.figure("period_var_pct", max(full, shaped))
-    for k in range(3):
-        slice_burst = burst_instants(time, raw.vector(vectors, f"v(xdut.s{k})"), fire_rises[1:2])[0]
-        if len(slice_burst) == SUB_PULSES:
-            deck.figure(f"period_var_s{k}_pct", edges.spread_pct(edges.periods(slice_burst)))
-
     start = fire_rises[1]
     deck.figure("pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, start + 10e-9))
     supply = (raw.vector(vectors, "v(sup)") - raw.vector(vectors, "v(vdd)")) / 10.0
     trigger = TRIGGERS[1]
     deck.figure("supply_energy_pj", 1e12 * energy.supply_energy(time, raw.vector(vectors, "v(vdd)"), supply,
                                                                 trigger, trigger + ENERGY_PERIOD))
-    later = fire_rises[3]
-    deck.figure("pulse_energy_shaped_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, later, later + 10e-9))
+    if len(fire_rises) > 3:
+        later = fire_rises[3]
+        deck.figure("pulse_energy_shaped_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, later, later + 10e-9))
+
+    # The period figures need all eight sub-pulses; a circuit that loses or
+    # merges them leaves those rows unmeasured, and says so here.
+    if len(pa_bursts) < 4 or len(pa_bursts[1]) != SUB_PULSES or len(pa_bursts[3]) != SUB_PULSES:
+        print("# the 7.5 GHz bursts are not complete at pa_out: no carrier or period figure", flush=True)
+    else:
+        main_burst = pa_bursts[1]
+        deck.figure("fc_ghz", 1e-9 / edges.periods(main_burst).mean())
+        full = edges.spread_pct(edges.periods(main_burst))
+        shaped = edges.spread_pct(edges.periods(pa_bursts[3]))
+        deck.figure("period_var_full_pct", full)
+        deck.figure("period_var_shaped_pct", shaped)
+        # the product sends shaped bursts too, so the row takes the larger spread
+        deck.figure("period_var_pct", max(full, shaped))
+        for k in range(3):
+            slice_burst = burst_instants(time, raw.vector(vectors, f"v(xdut.s{k})"), fire_rises[1:2])[0]
+            if len(slice_burst) == SUB_PULSES:
+                deck.figure(f"period_var_s{k}_pct", edges.spread_pct(edges.periods(slice_burst)))
 
     # reservoirs over the main burst
     for unit in RESERVOIRS:

@@ -8,7 +8,7 @@ from measure import edges, raw
 from . import deck
 
 UNITS = 6
-PAIR_LOAD = "3f"
+PAIR_LOAD = "5f"
 BREAK = 10e-9
 
 

@@ -34,13 +34,14 @@ XC8     n8   vss   cap_cmim  w=1.14u   l=1.14u  m=256
 XC9     n9   vss   cap_cmim  w=1.14u   l=1.14u  m=512
 
 * carry trims: each covers the fixed switch and landing charge of the bits
-* below it, so every carry steps forward by about 0.5 LSB
-XT4     n4   vss   cap_cmim  w=1.26u   l=1.26u                     $ 2.6 fF
-XT5     n5   vss   cap_cmim  w=1.85u   l=1.85u                     $ 5.4 fF
-XT6     n6   vss   cap_cmim  w=2.73u   l=2.73u                     $ 11.6 fF
-XT7     n7   vss   cap_cmim  w=3.93u   l=3.93u                     $ 24 fF
-XT8     n8   vss   cap_cmim  w=5.6u    l=5.6u                      $ 48 fF
-XT9     n9   vss   cap_cmim  w=7.98u   l=7.98u                     $ 97 fF
+* below it, so every carry steps forward
+XT3     n3   vss   cap_cmim  w=1.14u   l=1.14u                     $ 2.1 fF, carry 7/8 fell to 0 at fast_cold
+XT4     n4   vss   cap_cmim  w=1.72u   l=1.72u                     $ 4.7 fF
+XT5     n5   vss   cap_cmim  w=2.49u   l=2.49u                     $ 9.7 fF
+XT6     n6   vss   cap_cmim  w=3.61u   l=3.61u                     $ 20 fF
+XT7     n7   vss   cap_cmim  w=5.18u   l=5.18u                     $ 41 fF
+XT8     n8   vss   cap_cmim  w=7.35u   l=7.35u                     $ 82 fF
+XT9     n9   vss   cap_cmim  w=10.44u  l=10.44u                    $ 165 fF
 
 * node landings, 0.3 fF fixed plus 0.05 fF per fine cell
 Cn0     n0   vss   0.35f
