@@ -98,7 +98,8 @@ def main():
         deck.figure(f"word_{target / 1e9:.1f}".replace(".", "p"), word)
 
     # whole pulser
-    lines = [".include circuits/chain.spice", ".include circuits/pulser.spice", ".include build/seq/sequencer.spice"]
+    lines = [f".include {deck.STDCELLS}", ".include circuits/chain.spice", ".include circuits/pulser.spice",
+             ".include build/seq/sequencer.spice"]
     lines += stimulus(setting, words)
     vectors = deck.run(setting, "pulser", lines, SAVES, STOP, options="method=gear reltol=1e-4 maxstep=0.5n")
     time = raw.vector(vectors, "time")

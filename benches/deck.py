@@ -11,6 +11,7 @@ from measure import raw
 
 CLK_PERIOD = 31.25e-9
 EDGE = 100e-12
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CONTROL = [f"pu_n{b}" for b in range(10)] + [f"pd{b}" for b in range(10)] + ["rchg_n", "share", "share_n"]
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)|timestep too small|singular matrix|failed!|measure .* failed")
 

@@ -106,7 +106,7 @@ Rant     rfout   0       50
 .meas tran istby   avg i(vmeter) from=3u   to=4u
 .meas tran vpin    avg v(vdd)    from=3u   to=4u
 .meas tran power_uw    param='istby*vpin*1e6'
-.meas tran awake_uw    param='iwake*{vdd}*1e6'
+.meas tran awake_uw    param='iwake*vdd*1e6'
 .meas tran vbn        find v(xdut.vbn) at=4u
 .meas tran vres_u7    find v(xdut.r3)  at=4u
 .meas tran vbn_mv      param='vbn*1e3'

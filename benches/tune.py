@@ -12,7 +12,7 @@ from measure import raw, tune
 from . import deck, divider, segment
 
 WORDS = 1024
-SAMPLES = list(range(0, WORDS, 64)) + [WORDS - 1]
+SAMPLES = list(range(0, WORDS, 32)) + [WORDS - 1]
 AGREEMENT = 2e6                                       # direct against composed step, Hz
 PERIOD_50MHZ = 20e-9
 

@@ -17,12 +17,12 @@ DR1   Switches scaled with bit weight put 153 um of       high      Switches siz
       gate per switch kind in each core: 18 pJ of line              two to eight times wider on bits 7 to 9; 1.5 um    ``tune.step_max_mhz``,
       energy, 0.6 fF per fine cell, vdd coupling into               recharge device on the reservoir                    ``standby.power_uw``; sizes and reasons in
       the reservoirs and microwatts of leakage                                                                          the core netlist
-DR2   Node parasitics do not scale with bit weight, so    high      Carry trims on bits 4 to 9 (2.6 to 97 fF) that      ``tune.step_min_mhz`` and the printed
+DR2   Node parasitics do not scale with bit weight, so    high      Carry trims on bits 3 to 9 (2.1 to 165 fF) that     ``tune.step_min_mhz`` and the printed
       carries step backwards                                        cover the fixed charge of the bits below; landing   carries 15/16, 255/256 and 511/512
                                                                     estimates per node in the schematic
-DR3   Pair cell at the fast corners: V_res near the lv    high      6.5 GHz word keeps V_res at 0.78 V or more at the   ``burst.burst_errors`` with three words at
-      threshold, full-swing node against a full pull-up             fast corners; the pair cell runs from its odd       every corner
-                                                                    unit's reservoir
+DR3   Pair cell at the fast corners: V_res near the lv    high      The 6.5 GHz word leaves V_res at 0.77 V (fast_hot)  ``burst.burst_errors`` with three words at
+      threshold, full-swing node against a full pull-up             and 0.79 V (fast_cold); the pair cell's first       every corner (open: the combiner merges
+                                                                    gates run from the odd unit's reservoir             sub-pulses)
 DR4   Voltage-mode slices short each other at             medium    Switched-capacitor class-D, one MIM per slice       ``burst.supply_energy_pj``,
       intermediate shape levels                                     (1:2:4)                                             ``burst.pulse_energy_shaped_pj``
 DR5   Pair named as an exclusive OR rests high and        low       Pair is e(2i) AND e(2i+1)                           ``burst.burst_errors`` (a burst without a

@@ -69,3 +69,45 @@ come from block benches at the typical corner unless a corner is named.
    short stacks with little gate area. The window's discharge current, drawn
    through its timing MIM, read as bias current until a latch pulled the
    window to ground as soon as it tripped.
+
+10. Core, carry 7/8 at fast_cold
+    Bit 3 had no trim, because its carry was 0.21 LSB forward at typical. At
+    fast_cold and high words it fell to zero and once to -0.005 mV (word
+    791), which made the tuning curve step back by 0.12 MHz. Fixed with a
+    minimum MIM on bit 3 and the trims above it raised by the same charge,
+    after which carry 7/8 reads 0.63 mV at fast_cold.
+
+11. Combiner, NAND2 on the odd reservoir
+    A NAND2 on r_i taking the raw e(2i) and e(2i+1) conducted for only about
+    30 ps, because e(2i) rises slowly to 0.92 V_res and e(2i+1) starts to fall
+    when e(2i) passes about 0.6 V_res; its output dipped to 0.78 V_res only.
+    Second stages on r_i were slow as well: at V_res = 0.9 V an lv gate takes
+    about 50 ps, close to the sub-pulse width. Not fixed in that form.
+
+12. Combiner, NOR of reservoir-domain taps into vddc
+    Inverters on r_i sharpen each edge, but a NOR on vddc whose PMOS gates see
+    only V_res switches far from mid-swing, so its output rose early and fell
+    late (314 ps wide pulses) or never reached the rail. Replaced by level
+    shifters that each pass one step per burst and a NAND of the two fast
+    edges. That cell gives full-swing pulses at the pair output, but 120 ps
+    wide against the 66 ps sub-pulse, and the trees widen them further until
+    they merge: still open.
+
+13. PA, short tapers into a higher load
+    A matching network presenting 58 ohm at the drive nodes was worked out on
+    a linear model (1.5 pJ with an ideal 1 V square drive), but every
+    transistor cut with two or three fan-out-3 stages after the 1u/2u input
+    inverter lost the pulses: fan-out-3 edges are 76 ps at tt and 103 ps at
+    ss 70 C, longer than the pulse. Balanced chains at fan-out 1.3 to 1.8 lose
+    pulses within three to six stages at slow_hot, and skewed stages that
+    survive slow_hot merge pulses at tt. The first PA is kept; its energy row
+    stays open.
+
+14. Tune bench, composition against direct runs at slow corners
+    At slow_hot and slow_cold the step of the composed curve at the carry
+    255/256 (near 2 GHz) differs from direct segment runs by 4.2 and 5.7 MHz,
+    against the 2 MHz the bench allows, with 17 and with 33 carrier samples
+    alike, so the cause is not the interpolation. The divider sweep steps
+    through the words in order with 60 ns of recharge, while each segment run
+    starts from a settled operating point; a history effect of that size at
+    the slow corners has not been ruled out. Still open.
