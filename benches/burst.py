@@ -101,7 +101,7 @@ def main():
     lines = [f".include {deck.STDCELLS}", ".include circuits/chain.spice", ".include circuits/pulser.spice",
              ".include build/seq/sequencer.spice"]
     lines += stimulus(setting, words)
-    vectors = deck.run(setting, "pulser", lines, SAVES, STOP, options="method=gear reltol=1e-4 maxstep=0.5n")
+    vectors = deck.run(setting, "pulser", lines, SAVES, STOP)
     time = raw.vector(vectors, "time")
 
     fire = raw.vector(vectors, "v(xdut.fire)")
