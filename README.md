@@ -81,7 +81,7 @@ Pass the tests of the measurement code:
     make test
 
 `make signoff` runs every bench at every corner, as CI does
-(`.ci/run`), and takes about an hour on eight cores.
+(`.ci/run`), and takes over an hour on eight cores.
 
 ## Layout of the repository
 
