@@ -1,172 +1,213 @@
 # ---------------------------------------------------------------------------
-# burst.py   whole pulser, three triggers and one shaped burst
+# burst.py   whole pulser, three triggers on transistors
 # ---------------------------------------------------------------------------
-"""Word search on a chain segment, then the whole pulser on transistors."""
+"""Word search on a chain segment, then the whole pulser with its sequencer
+netlist: three triggers at the 7.5, 6.5 and 8.0 GHz words."""
 
 import sys
 
 import numpy as np
 
-from measure import edges, energy, pulses, raw, search
+from measure import bursts, edges, energy, raw, search
 from . import deck, segment
 
-TARGETS = (6.5e9, 7.5e9, 8.0e9)
-GUESSES = {6.5e9: (300, 450), 7.5e9: (400, 600), 8.0e9: (500, 700)}
-SEARCH_RUNS = 7
-
+MAIN = 7.5e9
+OTHERS = (6.5e9, 8.0e9)
+GUESSES = (450, 600)
+SEARCH_RUNS = 6
 FULL = [7] * 8
-SHAPED = [1, 3, 5, 7, 7, 5, 3, 1]
 
-RESET = 100e-9
-TRIGGERS = (300e-9, 700e-9, 1350e-9, 1750e-9)
-# new word and shape in IDLE; none inside the 500 ns energy period after the
-# second trigger, so that period holds one burst and its own refresh
-CHANGES = (0.0, 600e-9, 1210e-9, 1650e-9)
-STOP = 2100e-9
+PERIOD = deck.CLK_PERIOD
+RESET = 40e-9
+WAKE_CYCLES = 12                                   # reset and en synchronisers, then the hold-off
+PAUSE = 1.0e-6                                     # clk held low while the bias settles
+ACCEPT_CYCLES = 15
 ENERGY_PERIOD = 500e-9
-WINDOW = 400e-9                                       # trigger to end of its burst
-SUB_PULSES = 8
 ANTENNA = 50.0
+BURST = 3e-9                                       # fire to the last sub-pulse, with margin
+RING = 6e-9                                        # fire to the end of the antenna burst
 
 
-def shape_bits(levels):
-    return [(levels[i] >> k) & 1 for i in range(8) for k in range(3)]
+def timeline():
+    """Clock edges, trigger instants and word changes.
+
+    The 7.5 GHz trigger comes first and keeps its whole 500 ns energy period
+    free of word changes; the next two follow at the accept spacing."""
+    resume = WAKE_CYCLES * PERIOD + PAUSE
+    first = resume + 1.5 * PERIOD
+    second = first + ENERGY_PERIOD + 1.0 * PERIOD
+    third = second + ACCEPT_CYCLES * PERIOD
+    triggers = (first, second, third)
+    changes = (0.0, first + ENERGY_PERIOD + 1e-9, second + (ACCEPT_CYCLES - 0.5) * PERIOD)
+    stop = third + 13 * PERIOD
+    return resume, triggers, changes, stop
+
+
+def clock(vdd, resume, stop):
+    """clk through 100 ohm, stopped low from the end of the wake cycles until resume."""
+    points = ["0 0"]
+    cycles = [k * PERIOD for k in range(WAKE_CYCLES)]
+    cycles += [resume + k * PERIOD for k in range(int((stop - resume) / PERIOD) + 1)]
+    for start in cycles:
+        rise = start + PERIOD / 2
+        fall = start + PERIOD
+        points += [f"{rise:.6g} 0", f"{rise + deck.EDGE:.6g} {vdd:.6g}",
+                   f"{fall:.6g} {vdd:.6g}", f"{fall + deck.EDGE:.6g} 0"]
+    return [f"Vclk clk_src 0 pwl({' '.join(points)})", "Rclk clk_src clk 100"]
 
 
 def stimulus(setting, words):
-    """Pins of the pulser: clk, reset, en, trig, tune and shape, each through its source impedance."""
     vdd = setting.vdd
+    resume, triggers, changes, stop = timeline()
     lines = ["Vsup sup 0 {vdd}", "Rfeed sup vdd 10"]
-
-    lines += [f"Vclk clk_src 0 pulse(0 {vdd} {deck.CLK_PERIOD / 2:.6g} {deck.EDGE} {deck.EDGE} "
-              f"{deck.CLK_PERIOD / 2 - deck.EDGE:.6g} {deck.CLK_PERIOD:.6g})", "Rclk clk_src clk 100"]
+    lines += clock(vdd, resume, stop)
     lines += deck.source("rst_n", "rst_n", [(0, 0), (RESET, 1)], vdd, 1000)
     lines += deck.source("en", "en", [(0, 1)], vdd, 1000)
     trig = [(0, 0)]
-    for at in TRIGGERS:
-        trig += [(at, 1), (at + 3 * deck.CLK_PERIOD, 0)]
+    for at in triggers:
+        trig += [(at, 1), (at + 3 * PERIOD, 0)]
     lines += deck.source("trig", "trig", trig, vdd, 100)
 
-    sequence = [(words[6.5e9], FULL), (words[7.5e9], FULL), (words[8.0e9], FULL), (words[7.5e9], SHAPED)]
+    sequence = [words[MAIN], words[OTHERS[0]], words[OTHERS[1]]]
     for b in range(10):
-        levels = [(at, deck.bits(word, 10)[b]) for at, (word, _) in zip(CHANGES, sequence)]
+        levels = [(at, deck.bits(word, 10)[b]) for at, word in zip(changes, sequence)]
         lines += deck.source(f"tune{b}", f"tune{b}", levels, vdd, 1000)
-    for k in range(24):
-        levels = [(at, shape_bits(shape)[k]) for at, (_, shape) in zip(CHANGES, sequence)]
-        lines += deck.source(f"shape{k}", f"shape{k}", levels, vdd, 1000)
+    lines += ["Rshape shape_high vdd 1k"]
 
     tune = " ".join(f"tune{b}" for b in range(10))
-    shape = " ".join(f"shape{k}" for k in range(24))
+    shape = " ".join(["shape_high"] * 24)
     lines += [f"Xdut vdd 0 clk rst_n en trig {tune} {shape} ready rfout pulser",
               "Xpad rfout bondpad",
               "Cpad rfout 0 60f",                     # pad estimate; the kit's bondpad model is empty
               f"Rant rfout 0 {ANTENNA}"]
-    return lines
+
+    # No operating point is solved: the rails start charged, the bias and its
+    # start-up windows in their standby state, everything else from zero
+    # under reset. The reservoirs precharge in the first IDLE.
+    start = {"vdd": vdd, "sup": vdd, "xdut.vddc": vdd, "xdut.xpa.upper": vdd, "xdut.xpa.lower": 0,
+             "xdut.vbn": 0, "xdut.vbp": vdd, "xdut.xbias.window": vdd, "xdut.xbias.kickwin": vdd}
+    lines.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in start.items()))
+    return lines, triggers, stop
 
 
-SAVES = ["v(vdd)", "v(sup)", "v(rfout)", "v(xdut.pa_out)", "v(xdut.fire)", "v(xdut.vddc)",
-         "v(xdut.s0)", "v(xdut.s1)", "v(xdut.s2)", "v(trig)",
-         "v(xdut.xchain.res0)", "v(xdut.r3)", "v(xdut.r7)"]
+SAVES = (["v(vdd)", "v(sup)", "v(rfout)", "v(xdut.pa_out)", "v(xdut.fire)", "v(xdut.vddc)", "v(xdut.vbn)",
+          "v(xdut.xchain.res0)", "v(xdut.r3)", "v(xdut.r7)"]
+         + [f"v(xdut.xpa.drive{k})" for k in range(bursts.SLICES)])
 RESERVOIRS = {0: "v(xdut.xchain.res0)", 7: "v(xdut.r3)", 15: "v(xdut.r7)"}
 
 
-def burst_instants(time, wave, fire_rises):
-    """Rising mid-level crossings of each burst, the level taken from that burst's own swing."""
-    found = []
-    for start in fire_rises:
-        inside = (time >= start) & (time <= start + 5e-9)
-        if not inside.any():
-            raise deck.RunError(f"no samples after fire at {start:g} s")
-        low, high = wave[inside].min(), wave[inside].max()
-        level = 0.5 * (low + high)
-        found.append(edges.crossings(time, wave, level, "rise", start, start + 5e-9))
-    return found
+def find_words(setting):
+    """Word search on the segment: 7.5 GHz first, the others from its slope."""
+    seen = {}
+
+    def measure(word):
+        if word not in seen:
+            seen[word] = segment.measure(setting, word, f"search_{word}")[0]
+        return seen[word]
+
+    words = {}
+    for target in (MAIN,) + OTHERS:
+        nearest = sorted(seen, key=lambda w: abs(seen[w] - target))[:2] if seen else list(GUESSES)
+        if len(nearest) == 2 and seen:
+            low, high = sorted(nearest)
+            slope = (seen[high] - seen[low]) / (high - low)
+            guess = int(round(low + (target - seen[low]) / slope))
+            nearest = [guess, guess + (8 if target > seen[low] else -8)]
+        word, carrier, _ = search.find_word(measure, target, guesses=nearest, limit=SEARCH_RUNS)
+        words[target] = word
+        print(f"# {target / 1e9:.1f} GHz: word {word} gives {carrier / 1e9:.4f} GHz on the segment", flush=True)
+        deck.figure(f"word_{target / 1e9:.1f}".replace(".", "p"), word)
+    return words
 
 
 def main():
     setting = deck.Setting()
+    words = find_words(setting)
 
-    # word search, one segment run per step
-    words = {}
-    for target in TARGETS:
-        def measure(word, target=target):
-            return segment.measure(setting, word, f"search_{target / 1e9:.1f}_{word}")[0]
-        word, carrier, seen = search.find_word(measure, target, guesses=GUESSES[target], limit=SEARCH_RUNS)
-        words[target] = word
-        print(f"# {target / 1e9:.1f} GHz: word {word} gives {carrier / 1e9:.4f} GHz on the segment, "
-              f"after {len(seen)} runs", flush=True)
-        deck.figure(f"word_{target / 1e9:.1f}".replace(".", "p"), word)
-
-    # whole pulser
     lines = [f".include {deck.STDCELLS}", ".include circuits/chain.spice", ".include circuits/pulser.spice",
              ".include build/seq/sequencer.spice"]
-    lines += stimulus(setting, words)
-    vectors = deck.run(setting, "pulser", lines, SAVES, STOP)
+    stimulus_lines, triggers, stop = stimulus(setting, words)
+    vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=10e-9, uic=True)
     time = raw.vector(vectors, "time")
+    vdd = setting.vdd
 
     fire = raw.vector(vectors, "v(xdut.fire)")
-    fire_rises = edges.crossings(time, fire, setting.vdd / 2, "rise")
-    pa_out = raw.vector(vectors, "v(xdut.pa_out)")
+    fire_rises = edges.crossings(time, fire, vdd / 2, "rise")
     antenna = raw.vector(vectors, "v(rfout)")
+    drives = [raw.vector(vectors, f"v(xdut.xpa.drive{k})") for k in range(bursts.SLICES)]
+    expected = bursts.expected_counts(FULL)
 
-    # bursts at the antenna: cycles above a third of the largest swing, grouped by gaps
-    peak = np.max(np.abs(antenna))
-    if peak <= 0:
-        raise deck.RunError("nothing reached the antenna")
-    cycles = edges.crossings(time, antenna, peak / 3, "rise")
-    bursts = [list(group) for group in pulses.group(cycles, 1e-9)]
-    print(f"# antenna bursts: {[len(b) for b in bursts]} cycles above {peak / 3:.3f} V", flush=True)
-    pa_bursts = [list(found) for found in burst_instants(time, pa_out, fire_rises)]
-    print(f"# pa_out sub-pulses after each fire: {[len(b) for b in pa_bursts]}", flush=True)
-    pa_errors = pulses.burst_errors(TRIGGERS, pa_bursts, SUB_PULSES, WINDOW)
-    antenna_errors = pulses.burst_errors(TRIGGERS, bursts, SUB_PULSES, WINDOW)
-    deck.figure("burst_errors", max(pa_errors, antenna_errors))
+    # every trigger must own exactly one fire and be served by it
+    errors = 0
+    served_at = {}
+    for index, trigger in enumerate(triggers):
+        mine = [at for at in fire_rises if trigger < at < trigger + ACCEPT_CYCLES * PERIOD]
+        if len(mine) != 1:
+            print(f"# trigger {index}: {len(mine)} fire pulses", flush=True)
+            errors += 1
+            continue
+        start = mine[0]
+        found = [bursts.sub_pulse_instants(time, drive, start, start + BURST, 0.3 * vdd) for drive in drives]
+        counts = [len(f) for f in found]
+        cycles = bursts.antenna_cycles(time, antenna, start, start + RING)
+        ok = bursts.served(counts, expected, cycles)
+        print(f"# trigger {index}: sub-pulses {counts} per slice, {cycles} cycles at the antenna, "
+              f"{'served' if ok else 'not served'}", flush=True)
+        if ok:
+            served_at[index] = (start, found)
+        else:
+            errors += 1
 
-    # carrier of each complete burst at the PA output
-    for target, found in zip(TARGETS + (7.5e9,), pa_bursts):
-        if len(found) == SUB_PULSES:
-            name = f"fc_{target / 1e9:.1f}".replace(".", "p") + "_ghz"
-            deck.figure(name, 1e-9 / edges.periods(found).mean())
-    start = fire_rises[1]
-    deck.figure("pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, start + 10e-9))
-    supply = (raw.vector(vectors, "v(sup)") - raw.vector(vectors, "v(vdd)")) / 10.0
-    trigger = TRIGGERS[1]
-    deck.figure("supply_energy_pj", 1e12 * energy.supply_energy(time, raw.vector(vectors, "v(vdd)"), supply,
-                                                                trigger, trigger + ENERGY_PERIOD))
-    if len(fire_rises) > 3:
-        later = fire_rises[3]
-        deck.figure("pulse_energy_shaped_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, later, later + 10e-9))
+    # fire without a trigger, and antenna activity outside every burst window
+    errors += sum(1 for at in fire_rises if not any(t < at < t + ACCEPT_CYCLES * PERIOD for t in triggers))
+    windows = [(at - 0.5e-9, at + RING + 2e-9) for at in fire_rises]
+    quiet = time >= triggers[0] - 50e-9
+    stray = bursts.stray_activity(time[quiet], antenna[quiet], windows)
+    if stray:
+        print(f"# {stray} crossings of 50 mV at the antenna outside every burst", flush=True)
+        errors += 1
+    deck.figure("burst_errors", errors)
 
-    # The period figures need all eight sub-pulses; a circuit that loses or
-    # merges them leaves those rows unmeasured, and says so here.
-    if len(pa_bursts) < 4 or len(pa_bursts[1]) != SUB_PULSES or len(pa_bursts[3]) != SUB_PULSES:
-        print("# the 7.5 GHz bursts are not complete at pa_out: no carrier or period figure", flush=True)
+    # figures of the 7.5 GHz burst
+    if 0 not in served_at:
+        print("# the 7.5 GHz burst is not complete: no carrier, period or energy figure", flush=True)
     else:
-        main_burst = pa_bursts[1]
-        deck.figure("fc_ghz", 1e-9 / edges.periods(main_burst).mean())
-        full = edges.spread_pct(edges.periods(main_burst))
-        shaped = edges.spread_pct(edges.periods(pa_bursts[3]))
-        deck.figure("period_var_full_pct", full)
-        deck.figure("period_var_shaped_pct", shaped)
-        # the product sends shaped bursts too, so the row takes the larger spread
-        deck.figure("period_var_pct", max(full, shaped))
-        for k in range(3):
-            slice_burst = burst_instants(time, raw.vector(vectors, f"v(xdut.s{k})"), fire_rises[1:2])[0]
-            if len(slice_burst) == SUB_PULSES:
-                deck.figure(f"period_var_s{k}_pct", edges.spread_pct(edges.periods(slice_burst)))
+        start, found = served_at[0]
+        periods = np.concatenate([edges.periods(f) for f in found])
+        deck.figure("fc_ghz", 1e-9 / periods.mean())
+        spread, worst = bursts.worst_spread(found)
+        deck.figure("period_var_pct", spread)
+        deck.figure("period_var_slice", worst)
+        skew = max(np.ptp([f[i] for f in found]) for i in range(bursts.SUB_PULSES))
+        deck.figure("slice_skew_ps", 1e12 * skew)
+        for k, drive in enumerate(drives):
+            high = bursts.high_fractions(time, drive, start, start + BURST, 0.3 * vdd)
+            deck.figure(f"high_min_s{k}_pct", 100 * high.min())
+            deck.figure(f"high_max_s{k}_pct", 100 * high.max())
+        deck.figure("pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, start + 10e-9))
+        supply = (raw.vector(vectors, "v(sup)") - raw.vector(vectors, "v(vdd)")) / 10.0
+        deck.figure("supply_energy_pj", 1e12 * energy.supply_energy(time, raw.vector(vectors, "v(vdd)"), supply,
+                                                                    triggers[0], triggers[0] + ENERGY_PERIOD))
 
-    # reservoirs over the main burst
-    for unit in RESERVOIRS:
-        res = raw.vector(vectors, RESERVOIRS[unit])
-        before = float(np.interp(start, time, res))
-        inside = (time >= start) & (time <= start + 3e-9)
-        deck.figure(f"vres_u{unit}_v", before)
-        deck.figure(f"sag_u{unit}_mv", 1e3 * (before - res[inside].min()))
-    vdd = raw.vector(vectors, "v(vdd)")
-    inside = (time >= start) & (time <= start + 10e-9)
-    deck.figure("droop_vdd_mv", 1e3 * (float(np.interp(start, time, vdd)) - vdd[inside].min()))
-    vddc = raw.vector(vectors, "v(xdut.vddc)")
-    deck.figure("droop_vddc_mv", 1e3 * (float(np.interp(start, time, vddc)) - vddc[inside].min()))
+        # reservoirs and rails over the burst
+        inside = (time >= start) & (time <= start + BURST)
+        for unit, name in RESERVOIRS.items():
+            res = raw.vector(vectors, name)
+            before = float(np.interp(start, time, res))
+            deck.figure(f"vres_u{unit}_v", before)
+            deck.figure(f"sag_u{unit}_mv", 1e3 * (before - res[inside].min()))
+        for rail in ("vdd", "xdut.vddc"):
+            wave = raw.vector(vectors, f"v({rail})")
+            name = rail.split(".")[-1]
+            deck.figure(f"droop_{name}_mv", 1e3 * (float(np.interp(start, time, wave)) - wave[inside].min()))
+        deck.figure("vbn_v", float(np.interp(start, time, raw.vector(vectors, "v(xdut.vbn)"))))
+
+    for index in (1, 2):
+        if index in served_at:
+            found = served_at[index][1]
+            carrier = 1e-9 / np.concatenate([edges.periods(f) for f in found]).mean()
+            deck.figure(f"fc_{OTHERS[index - 1] / 1e9:.1f}".replace(".", "p") + "_ghz", carrier)
+    deck.cpu_figure()
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 from measure import raw
@@ -13,7 +14,10 @@ CLK_PERIOD = 31.25e-9
 EDGE = 100e-12
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CONTROL = [f"pu_n{b}" for b in range(10)] + [f"pd{b}" for b in range(10)] + ["rchg_n", "share", "share_n"]
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)|timestep too small|singular matrix|failed!|measure .* failed")
+# A transient operating point leaves latches wherever the ramp put them, so
+# it fails the run like any other error.
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)|timestep too small|singular matrix|failed!|measure .* failed"
+                    r"|transient op started")
 
 
 class RunError(RuntimeError):
@@ -54,8 +58,9 @@ def bits(word, count):
     return [(word >> b) & 1 for b in range(count)]
 
 
-def run(setting, name, body, saves, tstop, tstep="1n", options="method=gear reltol=1e-4"):
-    """Write and run one deck; return its saved vectors. A failed run raises."""
+def run(setting, name, body, saves, tstop, tstep="1n", options="method=gear reltol=1e-4", tmax=None, uic=False):
+    """Write and run one deck; return its saved vectors. A failed run raises.
+    With uic the deck starts from its .ic values instead of an operating point."""
     folder = setting.folder
     deck = folder / f"{name}.sp"
     table = folder / f"{name}.raw"
@@ -63,7 +68,7 @@ def run(setting, name, body, saves, tstop, tstep="1n", options="method=gear relt
     for stale in (table, log):
         stale.unlink(missing_ok=True)
     lines = [f"* {name}", f".include {setting.header}", f".include {setting.netlist}", *body,
-             f".option {options}", ".save " + " ".join(saves), f".tran {tstep} {tstop:.6g}", ".end"]
+             f".option {options}", ".save " + " ".join(saves), f".tran {tstep} {tstop:.6g}" + (f" 0 {tmax:.6g}" if tmax else "") + (" uic" if uic else ""), ".end"]
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "-r", str(table), str(deck)], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -78,3 +83,11 @@ def run(setting, name, body, saves, tstop, tstep="1n", options="method=gear relt
 def figure(name, value, digits=6):
     """One figure as signoff reads it."""
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def cpu_figure():
+    """CPU minutes of this bench and every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figure("cpu_min", seconds / 60)

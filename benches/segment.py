@@ -8,22 +8,26 @@ from measure import edges, raw
 from . import deck
 
 UNITS = 6
-PAIR_LOAD = "5f"
-BREAK = 10e-9
+TAP_LOAD = "5f"
+IDLE = 10e-9
+BREAK_CYCLES, SHARE_CYCLES, ISOLATE_CYCLES = 1, 6, 1
+WAIT = 8e-9
+TSTEP = "5n"
+DIRECT = "method=gear reltol=1e-5"
 
 
-def controls(setting, word, control_period=deck.CLK_PERIOD):
+def controls(setting, word, control_period=deck.CLK_PERIOD, idle=IDLE):
     """Divider lines and fire with the sequencer's phase timing; returns the lines and the fire time."""
-    share = BREAK + control_period
-    isolate = share + 2 * control_period
-    fire = isolate + control_period
+    share = idle + BREAK_CYCLES * control_period
+    isolate = share + SHARE_CYCLES * control_period
+    fire = isolate + ISOLATE_CYCLES * control_period
     lines = ["Vsup sup 0 {vdd}", "Rfeed sup vdd 10", "Cfeed vdd 0 250p"]
 
     plates = deck.bits(word, 10)
     for b, bit in enumerate(plates):
-        lines += deck.source(f"pu_n{b}", f"pu_n{b}", [(0, 1 - bit), (BREAK, 1)], setting.vdd, 100)
-        lines += deck.source(f"pd{b}", f"pd{b}", [(0, 1 - bit), (BREAK, 0)], setting.vdd, 100)
-    lines += deck.source("rchg_n", "rchg_n", [(0, 0), (BREAK, 1)], setting.vdd, 100)
+        lines += deck.source(f"pu_n{b}", f"pu_n{b}", [(0, 1 - bit), (idle, 1)], setting.vdd, 100)
+        lines += deck.source(f"pd{b}", f"pd{b}", [(0, 1 - bit), (idle, 0)], setting.vdd, 100)
+    lines += deck.source("rchg_n", "rchg_n", [(0, 0), (idle, 1)], setting.vdd, 100)
     lines += deck.source("share", "share", [(0, 0), (share, 1), (isolate, 0)], setting.vdd, 100)
     lines += deck.source("share_n", "share_n", [(0, 1), (share, 0), (isolate, 1)], setting.vdd, 100)
     lines += deck.source("fire", "fire", [(0, 0), (fire, 1)], setting.vdd, 100)
@@ -31,44 +35,69 @@ def controls(setting, word, control_period=deck.CLK_PERIOD):
 
 
 def body(setting, word, control_period=deck.CLK_PERIOD):
-    """Front dummy, UNITS units and end dummy, with the sequencer's phase timing."""
+    """Front dummy core, UNITS cores and the end dummy unit, as in the chain."""
     lines, fire = controls(setting, word, control_period)
     lines.insert(0, ".include circuits/chain.spice")
 
     for line in deck.CONTROL:
         lines.append(f"XD{line} {line} {line}_b vdd 0 linedrv")
-        lines.append(f"CW{line} {line}_b 0 50f")
+        lines.append(f"CW{line} {line}_b 0 150f")
     lines += ["XLN1 lb fire 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
               "XLP1 lb fire vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
               "XLN2 din lb 0 0 sg13_lv_nmos w=6u l=0.13u ng=3",
               "XLP2 din lb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6"]
+
     bus = " ".join(f"{line}_b" for line in deck.CONTROL)
-    nets = ["din", "dfo"] + [f"e{i}" for i in range(UNITS)] + ["deo"]
+    nets = ["din", "dfo"] + [f"e{i}" for i in range(UNITS)]
     for k in range(len(nets) - 1):
         lines.append(f"XC{k} {nets[k]} {nets[k + 1]} vdd 0 {bus} res{k} core")
         lines.append(f"CW{k} {nets[k + 1]} 0 2f")
-    # stand-in for the pair cell gate on every active edge
-    lines += [f"CP{i} e{i} 0 {PAIR_LOAD}" for i in range(UNITS)]
+
+    # end dummy on the reservoir of the last even unit, core XC{UNITS - 1}
+    nmos, pmos = unit_devices()
+    lines += [f"XDEN deo e{UNITS - 1} 0 0 {nmos}",
+              f"XDEP deo e{UNITS - 1} res{UNITS - 1} res{UNITS - 1} {pmos}",
+              "CWdeo deo 0 2f"]
+
+    # stand-in for the tap on every active edge
+    lines += [f"CP{i} e{i} 0 {TAP_LOAD}" for i in range(UNITS)]
     return lines, fire
 
 
-SAVES = ["v(vdd)", "v(res3)", "v(res4)"] + [f"v(e{i})" for i in range(UNITS)]
+def unit_devices():
+    """The unit's NMOS and PMOS model and sizes, as the core draws them."""
+    found = {}
+    with open("circuits/core.spice") as netlist:
+        for line in netlist:
+            fields = line.split("$")[0].split()
+            if fields and fields[0] in ("XMN", "XMP"):
+                found[fields[0]] = " ".join(fields[5:])
+    if set(found) != {"XMN", "XMP"}:
+        raise deck.RunError("circuits/core.spice has no unit inverter XMN and XMP")
+    return found["XMN"], found["XMP"]
+
+
+def saves():
+    return ["v(res3)", "v(res4)"] + [f"v(e{i})" for i in range(UNITS)]
 
 
 def carrier(vectors, fire):
-    """Carrier from the launch-wave edges of the middle units: two periods each way."""
+    """Carrier from the launch-wave edges of the units: each edge against the next of its own sense."""
     time = raw.vector(vectors, "time")
     vres = float(np.interp(fire, time, raw.vector(vectors, "v(res3)")))
     level = vres / 2
-    rising = [edges.crossings(time, raw.vector(vectors, f"v(e{i})"), level, "rise", start=fire)[:1] for i in (0, 2, 4)]
-    falling = [edges.crossings(time, raw.vector(vectors, f"v(e{i})"), level, "fall", start=fire)[:1] for i in (1, 3, 5)]
-    if any(len(found) != 1 for found in rising + falling):
-        raise deck.RunError("the launch wave did not reach every unit of the segment")
-    periods = np.concatenate([edges.periods([r[0] for r in rising]), edges.periods([f[0] for f in falling])])
+    found = [edges.crossings(time, raw.vector(vectors, f"v(e{i})"), level, "fall" if i % 2 else "rise", start=fire)[:1]
+             for i in range(UNITS)]
+    if any(len(crossing) != 1 for crossing in found):
+        raise deck.RunError(f"the launch wave did not reach every unit of the segment within {WAIT * 1e9:.0f} ns")
+    crossing = np.array([c[0] for c in found])
+    periods = crossing[2:] - crossing[:-2]
     return 1.0 / periods.mean(), vres
 
 
-def measure(setting, word, name=None, control_period=deck.CLK_PERIOD):
+def measure(setting, word, name=None, control_period=deck.CLK_PERIOD, options=None):
+    """Carrier and V_res of U2 at fire; a word whose launch wave stalls raises."""
     lines, fire = body(setting, word, control_period)
-    vectors = deck.run(setting, name or f"segment_{word}", lines, SAVES, fire + 3e-9)
+    extra = {} if options is None else {"options": options}
+    vectors = deck.run(setting, name or f"segment_{word}", lines, saves(), fire + WAIT, tstep=TSTEP, **extra)
     return carrier(vectors, fire)

@@ -16,7 +16,9 @@ Ren      en        bias_en   1k
 
 Vcell    vdd       vddcell   0
 Xbias    bias_en   vbn       vbp     vddcell  0  bias
-Xpa      0  0  0   vbn       vbp     pa_out    vdd  0  pa
+* stack gates low: every pull-up conducts, so the head sees its largest load
+Xpa      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++        vbn       vbp     pa_out    vdd   vdd  0  pa
 Rload    pa_out    0         50
 
 * ---------------------------------------------------------------------------
@@ -28,7 +30,8 @@ Renr     vddr      bias_enr  1k
 
 Vcellr   vddr      vddcellr  0
 Xbiasr   bias_enr  vbnr      vbpr    vddcellr 0  bias
-Xpar     0  0  0   vbnr      vbpr    pa_outr   vddr  0  pa
+Xpar     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++        vbnr      vbpr    pa_outr   vddr  vddr  0  pa
 Rloadr   pa_outr   0         50
 
 .tran 2n 8u 0 5n
@@ -40,6 +43,7 @@ Rloadr   pa_outr   0         50
 * events are at 1 us, so the ramp is timed from its start rather than its end.
 .control
 run
+rusage time
 
 let ien   = i(vcell)
 let iramp = i(vcellr)

@@ -10,7 +10,7 @@ XMN2  y    mid  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ 0.2 pF line in
 XMP2  y    mid  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 .ends linedrv
 
-.subckt chain fire e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
+.subckt chain fire e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
 + pu_n0 pu_n1 pu_n2 pu_n3 pu_n4 pu_n5 pu_n6 pu_n7
 + pu_n8 pu_n9 pd0 pd1 pd2 pd3 pd4 pd5
 + pd6 pd7 pd8 pd9 rchg_n share share_n
@@ -89,7 +89,10 @@ XU12  e11  e12  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b 
 XU13  e12  e13  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r6 core
 XU14  e13  e14  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res14 core
 XU15  e14  e15  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r7 core
-XDE   e15  deo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b rde core
+
+* end dummy, the unit alone on U14's reservoir, whose edge is past when it switches
+XDEN  e16  e15  vss    vss    sg13_lv_nmos  w=16u   l=0.18u  ng=8    $ same devices as the core's unit
+XDEP  e16  e15  res14  res14  sg13_lv_pmos  w=32u   l=0.18u  ng=16
 
 * unit-to-unit wire estimates
 CWdfo      dfo  vss  2f
@@ -109,6 +112,6 @@ CWe12      e12  vss  2f
 CWe13      e13  vss  2f
 CWe14      e14  vss  2f
 CWe15      e15  vss  2f
-CWdeo      deo  vss  2f
+CWe16      e16  vss  2f
 
 .ends chain

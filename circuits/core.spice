@@ -37,11 +37,11 @@ XC9     n9   vss   cap_cmim  w=1.14u   l=1.14u  m=512
 * below it, so every carry steps forward
 XT3     n3   vss   cap_cmim  w=1.14u   l=1.14u                     $ 2.1 fF, carry 7/8 fell to 0 at fast_cold
 XT4     n4   vss   cap_cmim  w=1.72u   l=1.72u                     $ 4.7 fF
-XT5     n5   vss   cap_cmim  w=2.49u   l=2.49u                     $ 9.7 fF
-XT6     n6   vss   cap_cmim  w=3.61u   l=3.61u                     $ 20 fF
-XT7     n7   vss   cap_cmim  w=5.18u   l=5.18u                     $ 41 fF
-XT8     n8   vss   cap_cmim  w=7.35u   l=7.35u                     $ 82 fF
-XT9     n9   vss   cap_cmim  w=10.44u  l=10.44u                    $ 165 fF
+XT5     n5   vss   cap_cmim  w=2.60u   l=2.60u                     $ 10.6 fF, every carry 0.5 LSB or more at bcs
+XT6     n6   vss   cap_cmim  w=3.78u   l=3.78u                     $ 22.0 fF
+XT7     n7   vss   cap_cmim  w=5.42u   l=5.42u                     $ 44.9 fF
+XT8     n8   vss   cap_cmim  w=7.70u   l=7.70u                     $ 90.2 fF
+XT9     n9   vss   cap_cmim  w=10.93u  l=10.93u                    $ 181 fF
 
 * node landings, 0.3 fF fixed plus 0.05 fF per fine cell
 Cn0     n0   vss   0.35f

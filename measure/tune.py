@@ -7,6 +7,56 @@ import numpy as np
 CARRIES = (15, 255, 511)
 
 
+def carry_words(bits=10):
+    """Lower word of each carry into bit 1 and up, with the top bit off, and into bit 3 and up with it on."""
+    top = 1 << (bits - 1)
+    below = [(1 << k) - 1 for k in range(1, bits)]
+    above = [top + (1 << k) - 1 for k in range(3, bits - 1)]
+    return below + above
+
+
+def divider_words(bits=10):
+    """Words whose V_res fixes every code: the ends, each bit alone, and both sides of every carry."""
+    words = {0, (1 << bits) - 1}
+    for word in carry_words(bits):
+        words.update((word, word + 1))
+    return sorted(words)
+
+
+def vres_of_every_word(measured, bits=10):
+    """V_res at every code from the measured words, by bit weights within each half of the word.
+
+    Each half (top bit off, top bit on) takes its base and its weights from the
+    words with one bit set above that base; bits not measured in the upper half
+    take the lower half's weights, scaled as its lowest measured bit. What the
+    weights miss at the other measured words is interpolated along the word,
+    so every measured word is met exactly.
+    """
+    words = 1 << bits
+    top = words >> 1
+    needed = [0, top, words - 1] + [1 << j for j in range(bits - 1)]
+    missing = [w for w in needed if w not in measured]
+    if missing:
+        raise ValueError(f"V_res is missing at words {missing}")
+    if any(not np.isfinite(v) for v in measured.values()):
+        raise ValueError("a measured V_res is not finite")
+
+    lower = np.array([measured[1 << j] - measured[0] for j in range(bits - 1)])
+    code = np.arange(top)
+    bit = (code[:, None] >> np.arange(bits - 1)) & 1
+    result = np.empty(words)
+    for base in (0, top):
+        alone = [j for j in range(bits - 1) if base + (1 << j) in measured]
+        weight = np.array([measured[base + (1 << j)] - measured[base] for j in alone])
+        scale = weight[0] / lower[alone[0]]
+        weight = np.array([weight[alone.index(j)] if j in alone else scale * lower[j] for j in range(bits - 1)])
+        model = measured[base] + bit @ weight
+        known = sorted(w - base for w in measured if base <= w < base + top)
+        residual = [measured[base + w] - model[w] for w in known]
+        result[base:base + top] = model + np.interp(code, known, residual)
+    return result
+
+
 def pchip(x, y, at):
     """Monotone cubic Hermite interpolation (Fritsch and Carlson)."""
     x = np.asarray(x, dtype=float)

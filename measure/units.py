@@ -5,20 +5,27 @@
 import numpy as np
 
 
-def deviation_pct(delay_of, unit):
-    """Delay of one unit against the mean of the other units that switch its
-    way (same parity), in percent."""
+def deviation_pct(delay_of, unit, references):
+    """Delay of one unit against the mean delay of the reference units, in
+    percent. The references must switch the same way as the unit."""
+    references = list(references)
     if unit not in delay_of:
         raise ValueError(f"no delay for unit {unit}")
-    same = [delay_of[u] for u in delay_of if u % 2 == unit % 2 and u != unit]
-    if len(same) < 3:
-        raise ValueError("too few units switching the same way")
-    if any(not np.isfinite(d) or d <= 0 for d in list(same) + [delay_of[unit]]):
+    if unit in references:
+        raise ValueError(f"unit {unit} is among its own references")
+    if len(set(references)) != len(references):
+        raise ValueError("a reference unit is listed twice")
+    if len(references) < 3:
+        raise ValueError(f"{len(references)} reference units, 3 or more are needed")
+    missing = [u for u in references if u not in delay_of]
+    if missing:
+        raise ValueError(f"no delay for reference units {missing}")
+    other = [u for u in references if u % 2 != unit % 2]
+    if other:
+        raise ValueError(f"reference units {other} switch the other way from unit {unit}")
+
+    values = np.array([delay_of[u] for u in references] + [delay_of[unit]], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("unit delays must be positive numbers")
-    mean = float(np.mean(same))
-    return 100.0 * (delay_of[unit] - mean) / mean
-
-
-def larger(first, second):
-    """The signed value of whichever deviates more."""
-    return first if abs(first) >= abs(second) else second
+    mean = values[:-1].mean()
+    return 100.0 * (values[-1] - mean) / mean

@@ -18,9 +18,11 @@ module sequencer (
     output logic       ready
 );
 
-    // IDLE cycles after RELEASE before the next trigger is taken, so that
-    // triggers are accepted 10 cycles apart and every plate is recharged
-    localparam logic [1:0] HOLDOFF = 2'd3;
+    // IDLE cycles after RELEASE before a trigger is taken: 11 busy cycles
+    // plus these make the 15-cycle accept spacing
+    localparam logic [2:0] HOLDOFF    = 3'd3;
+    localparam logic [2:0] SHARE_LAST = 3'd5;
+    localparam logic [2:0] FIRE_LAST  = 3'd1;
 
     typedef enum logic [2:0] {
         IDLE    = 3'd0,
@@ -41,84 +43,97 @@ module sequencer (
 
     assign rst_i_n = rst_sync[1];
 
-    // input synchronisers
+    // en synchroniser and wake flop
+    // en clears both stages and the wake flop at once, so a glitch of any
+    // length empties the whole path and waking always takes three clk edges.
+    logic       en_clear_n;
     logic [1:0] en_sync;
+    logic       awake;
+
+    assign en_clear_n = en & rst_i_n;
+
+    always_ff @(posedge clk or negedge en_clear_n)
+        if (!en_clear_n) en_sync <= 2'b00;
+        else             en_sync <= {en_sync[0], 1'b1};
+
+    always_ff @(posedge clk or negedge en_clear_n)
+        if (!en_clear_n) awake <= 1'b0;
+        else             awake <= en_sync[1];
+
+    // trigger synchroniser and edge
     logic [2:0] trig_sync;
+    logic       trig_edge;
 
     always_ff @(posedge clk or negedge rst_i_n)
         if (!rst_i_n) begin
-            en_sync   <= 2'b00;
             trig_sync <= 3'b000;
+            trig_edge <= 1'b0;
         end else begin
-            en_sync   <= {en_sync[0], en};
             trig_sync <= {trig_sync[1:0], trig};
+            trig_edge <= trig_sync[1] & ~trig_sync[2];
         end
-
-    // The raw pin takes the block to standby at once, because clk may stop
-    // together with en; waking still waits for the synchroniser.
-    logic awake;
-    assign awake = en & en_sync[1];
-
-    logic trig_rise;
-    assign trig_rise = trig_sync[1] & ~trig_sync[2];
 
     // phase state machine
     phase_t     phase, phase_next;
-    logic [1:0] count, count_next;
+    logic [2:0] count, count_next;
 
     always_comb begin
         phase_next = phase;
         count_next = count;
         case (phase)
             IDLE: begin
-                if (count != HOLDOFF) count_next = count + 2'd1;
-                if (trig_rise && count == HOLDOFF) begin
+                if (count != HOLDOFF) count_next = count + 3'd1;
+                if (trig_edge && count == HOLDOFF) begin
                     phase_next = BREAK;
-                    count_next = 2'd0;
+                    count_next = 3'd0;
                 end
             end
-            BREAK:   phase_next = SHARE;
+            BREAK: phase_next = SHARE;
             SHARE: begin
-                count_next = count + 2'd1;
-                if (count == 2'd1) begin
+                count_next = count + 3'd1;
+                if (count == SHARE_LAST) begin
                     phase_next = ISOLATE;
-                    count_next = 2'd0;
+                    count_next = 3'd0;
                 end
             end
             ISOLATE: phase_next = FIRE;
             FIRE: begin
-                count_next = count + 2'd1;
-                if (count == 2'd1) begin
+                count_next = count + 3'd1;
+                if (count == FIRE_LAST) begin
                     phase_next = RELEASE;
-                    count_next = 2'd0;
+                    count_next = 3'd0;
                 end
             end
             RELEASE: begin
                 phase_next = IDLE;
-                count_next = 2'd0;
+                count_next = 3'd0;
             end
             default: begin
                 phase_next = IDLE;
-                count_next = 2'd0;
+                count_next = 3'd0;
             end
         endcase
-        if (!en_sync[1]) begin
+
+        // Asleep means IDLE with the hold-off restarted, so the reservoirs
+        // that standby grounded are precharged again before any burst.
+        if (!awake) begin
             phase_next = IDLE;
-            count_next = 2'd0;
+            count_next = 3'd0;
         end
     end
 
     always_ff @(posedge clk or negedge rst_i_n)
         if (!rst_i_n) begin
             phase <= IDLE;
-            count <= 2'd0;
+            count <= 3'd0;
         end else begin
             phase <= phase_next;
             count <= count_next;
         end
 
-    // registered phase flags; each line below changes with one flop only,
-    // so no decoding glitch reaches an isolated reservoir
+    // registered phase flags
+    // Each divider line changes with one flop and the wake flop only, so no
+    // decoding glitch reaches an isolated reservoir.
     logic idle_q, share_q, fire_q, ready_q;
 
     always_ff @(posedge clk or negedge rst_i_n)
@@ -131,12 +146,14 @@ module sequencer (
             idle_q  <= (phase_next == IDLE);
             share_q <= (phase_next == SHARE);
             fire_q  <= (phase_next == FIRE);
-            ready_q <= (phase_next == IDLE) && (count_next == HOLDOFF) && en_sync[1];
+            ready_q <= (phase_next == IDLE) && (count_next == HOLDOFF) && awake;
         end
 
+    // outputs
     // Standby grounds every reservoir through its plates: share and the
     // pull-downs on, pull-ups and recharge off, so no unit input floats.
     logic idle;
+
     assign idle    = awake & idle_q;
     assign pu_n    = ~(tune & {10{idle}});
     assign pd      = awake ? (~tune & {10{idle_q}}) : 10'h3ff;

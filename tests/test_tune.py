@@ -55,3 +55,52 @@ def test_largest_step_is_found_in_either_order():
 def test_duplicate_samples_fail():
     with pytest.raises(ValueError):
         tune.compose([0.7], [0.6, 0.7, 0.7], [1, 2, 3])
+
+
+def _weighted(offset, lower, upper):
+    """V_res of a divider whose bit weights differ between the two halves of the word."""
+    words = np.arange(1024)
+    bits = (words[:, None] >> np.arange(9)) & 1
+    return np.where(words < 512, offset + bits @ lower, offset + 0.3 + bits @ upper)
+
+
+def test_carry_words_cover_both_halves():
+    words = tune.carry_words()
+    assert words[:3] == [1, 3, 7] and 511 in words and 767 in words
+    assert 255 + 512 in words and 511 + 512 not in words
+    assert all(w + 1 in tune.divider_words() for w in words)
+
+
+def test_every_word_is_rebuilt_from_the_measured_words():
+    lsb = 0.74e-3
+    lower = lsb * 2.0 ** np.arange(9)
+    lower[8] -= 0.6 * lsb                               # carry 255/256 steps 0.4 LSB
+    upper = 1.02 * lower
+    truth = _weighted(0.55, lower, upper)
+    measured = {w: truth[w] for w in tune.divider_words()}
+    rebuilt = tune.vres_of_every_word(measured)
+    assert np.allclose(rebuilt[:512], truth[:512], atol=1e-12)
+    assert np.max(np.abs(np.diff(rebuilt[512:]) - np.diff(truth[512:]))) < 0.05 * lsb
+    assert rebuilt[256] - rebuilt[255] == pytest.approx(0.4 * lsb)
+    assert rebuilt[1] - rebuilt[0] == pytest.approx(lsb)
+
+
+def test_a_measured_word_is_met_exactly():
+    truth = _weighted(0.6, 0.7e-3 * 2.0 ** np.arange(9), 0.7e-3 * 2.0 ** np.arange(9))
+    measured = {w: truth[w] for w in tune.divider_words()}
+    measured[767] -= 0.5e-3
+    rebuilt = tune.vres_of_every_word(measured)
+    assert rebuilt[767] == pytest.approx(truth[767] - 0.5e-3)
+    assert rebuilt[768] == pytest.approx(truth[768])
+
+
+def test_missing_or_garbled_divider_words_fail():
+    truth = _weighted(0.6, 0.7e-3 * 2.0 ** np.arange(9), 0.7e-3 * 2.0 ** np.arange(9))
+    measured = {w: truth[w] for w in tune.divider_words()}
+    del measured[64]
+    with pytest.raises(ValueError):
+        tune.vres_of_every_word(measured)
+    measured = {w: truth[w] for w in tune.divider_words()}
+    measured[32] = float("nan")
+    with pytest.raises(ValueError):
+        tune.vres_of_every_word(measured)
