@@ -16,10 +16,11 @@ OTHERS = (6.5e9, 8.0e9)
 GUESSES = (450, 600)
 SEARCH_RUNS = 6
 FULL = [7] * 8
+MIN_SWING = 0.1                                    # share of vdd that makes a sub-pulse
 
 PERIOD = deck.CLK_PERIOD
 RESET = 40e-9
-WAKE_CYCLES = 12                                   # reset and en synchronisers, then the hold-off
+WAKE_CYCLES = 10                                   # reset and en synchronisers, then the hold-off
 PAUSE = 1.0e-6                                     # clk held low while the bias settles
 ACCEPT_CYCLES = 15
 ENERGY_PERIOD = 500e-9
@@ -127,7 +128,11 @@ def main():
     lines = [f".include {deck.STDCELLS}", ".include circuits/chain.spice", ".include circuits/pulser.spice",
              ".include build/seq/sequencer.spice"]
     stimulus_lines, triggers, stop = stimulus(setting, words)
-    vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=10e-9, uic=True)
+    # reltol 1e-3 halves the cost of the whole-pulser run; every row of this
+    # bench is a count, a spread or an energy, which it moves far less than
+    # the carrier itself
+    vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=10e-9, uic=True,
+                       options="method=gear reltol=1e-3")
     time = raw.vector(vectors, "time")
     vdd = setting.vdd
 
@@ -147,7 +152,7 @@ def main():
             errors += 1
             continue
         start = mine[0]
-        found = [bursts.sub_pulse_instants(time, drive, start, start + BURST, 0.3 * vdd) for drive in drives]
+        found = [bursts.sub_pulse_instants(time, drive, start, start + BURST, MIN_SWING * vdd) for drive in drives]
         counts = [len(f) for f in found]
         cycles = bursts.antenna_cycles(time, antenna, start, start + RING)
         ok = bursts.served(counts, expected, cycles)
@@ -181,7 +186,7 @@ def main():
         skew = max(np.ptp([f[i] for f in found]) for i in range(bursts.SUB_PULSES))
         deck.figure("slice_skew_ps", 1e12 * skew)
         for k, drive in enumerate(drives):
-            high = bursts.high_fractions(time, drive, start, start + BURST, 0.3 * vdd)
+            high = bursts.high_fractions(time, drive, start, start + BURST, MIN_SWING * vdd)
             deck.figure(f"high_min_s{k}_pct", 100 * high.min())
             deck.figure(f"high_max_s{k}_pct", 100 * high.max())
         deck.figure("pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, start + 10e-9))

@@ -8,7 +8,7 @@ from measure import edges, raw
 from . import deck
 
 UNITS = 6
-TAP_LOAD = "5f"
+TAP_LOAD = "20f"                                     # same carrier as the level-shifter tap at typical
 IDLE = 10e-9
 BREAK_CYCLES, SHARE_CYCLES, ISOLATE_CYCLES = 1, 6, 1
 WAIT = 8e-9
@@ -34,7 +34,7 @@ def controls(setting, word, control_period=deck.CLK_PERIOD, idle=IDLE):
     return lines, fire
 
 
-def body(setting, word, control_period=deck.CLK_PERIOD):
+def body(setting, word, control_period=deck.CLK_PERIOD, taps=True):
     """Front dummy core, UNITS cores and the end dummy unit, as in the chain."""
     lines, fire = controls(setting, word, control_period)
     lines.insert(0, ".include circuits/chain.spice")
@@ -59,8 +59,18 @@ def body(setting, word, control_period=deck.CLK_PERIOD):
               f"XDEP deo e{UNITS - 1} res{UNITS - 1} res{UNITS - 1} {pmos}",
               "CWdeo deo 0 2f"]
 
-    # stand-in for the tap on every active edge
-    lines += [f"CP{i} e{i} 0 {TAP_LOAD}" for i in range(UNITS)]
+    # Each edge carries its level-shifter tap, each pair on the reservoir of its
+    # odd unit, as in the combiner. The tune and span benches put a capacitor
+    # of the same delay at typical in its place, which keeps their many runs
+    # short and the core configuration free of the combiner.
+    if taps:
+        lines += ["Xdecap vdd vddc 0 tap_en decap", "Rtap_en vdd tap_en 1k"]
+        for i in range(UNITS):
+            odd_unit_reservoir = f"res{i + 2 if i % 2 == 0 else i + 1}"
+            kind = "even" if i % 2 == 0 else "odd"
+            lines.append(f"XT{i} e{i} {odd_unit_reservoir} line{i} vddc 0 combiner_tap_{kind}")
+    else:
+        lines += [f"CP{i} e{i} 0 {TAP_LOAD}" for i in range(UNITS)]
     return lines, fire
 
 
@@ -95,9 +105,9 @@ def carrier(vectors, fire):
     return 1.0 / periods.mean(), vres
 
 
-def measure(setting, word, name=None, control_period=deck.CLK_PERIOD, options=None):
+def measure(setting, word, name=None, control_period=deck.CLK_PERIOD, options=None, taps=True):
     """Carrier and V_res of U2 at fire; a word whose launch wave stalls raises."""
-    lines, fire = body(setting, word, control_period)
+    lines, fire = body(setting, word, control_period, taps)
     extra = {} if options is None else {"options": options}
     vectors = deck.run(setting, name or f"segment_{word}", lines, saves(), fire + WAIT, tstep=TSTEP, **extra)
     return carrier(vectors, fire)

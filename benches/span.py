@@ -13,7 +13,7 @@ PHASE = 20e-9                                         # 50 MHz clk
 def main():
     setting = deck.Setting()
     for word, name in ((0, "fmin_ghz"), (1023, "fmax_ghz")):
-        carrier, vres = segment.measure(setting, word, f"span_{word}", PHASE, segment.DIRECT)
+        carrier, vres = segment.measure(setting, word, f"span_{word}", PHASE, segment.DIRECT, taps=False)
         print(f"# word {word}: V_res {vres:.5f} V", flush=True)
         deck.figure(name, carrier / 1e9)
     deck.cpu_figure()

@@ -22,7 +22,7 @@ END_MARGIN = 0.5                                      # LSB a divider V_res may 
 def chain(setting, word, runs):
     """Carrier and V_res of one segment run at reltol 1e-5, each word run once."""
     if word not in runs:
-        runs[word] = segment.measure(setting, word, f"segment_{word}", PHASE, segment.DIRECT)
+        runs[word] = segment.measure(setting, word, f"segment_{word}", PHASE, segment.DIRECT, taps=False)
     return runs[word]
 
 

@@ -55,8 +55,8 @@ XPS    fall  rise  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1   $ weak, so
 XPR    rise  fall  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XB     fall  fb    vddc  vss   combiner_inv  wn=1u   wp=2u
 XS     fb    inv   tg    vddc  vss   combiner_split
-XL1    inv   mid   vddc  vss   combiner_inv  wn=1u   wp=2.2u          $ P/N set so odd and even lines match at every corner
-XLD    tg    dummy vddc  vss   combiner_inv  wn=1u   wp=2.2u
+XL1    inv   mid   vddc  vss   combiner_inv  wn=1u   wp=2u            $ P/N set so odd and even lines match at every corner
+XLD    tg    dummy vddc  vss   combiner_inv  wn=1u   wp=2u
 XL2    mid   line  vddc  vss   combiner_inv  wn=6u   wp=14u   ng=3    $ 9 buffer inputs and 20 fF of wire
 Cline  line  vss   20f                                                 $ wire to three slices
 .ends combiner_tap_even
@@ -71,8 +71,8 @@ XPS    fall  rise  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XPR    rise  fall  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XB     fall  fb    vddc  vss   combiner_inv  wn=1u   wp=2u
 XS     fb    inv   tg    vddc  vss   combiner_split
-XL1    tg    mid   vddc  vss   combiner_inv  wn=1u   wp=2.2u
-XLD    inv   dummy vddc  vss   combiner_inv  wn=1u   wp=2.2u
+XL1    tg    mid   vddc  vss   combiner_inv  wn=1u   wp=2u
+XLD    inv   dummy vddc  vss   combiner_inv  wn=1u   wp=2u
 XL2    mid   line  vddc  vss   combiner_inv  wn=6u   wp=14u   ng=3
 Cline  line  vss   20f
 .ends combiner_tap_odd
@@ -81,7 +81,8 @@ Cline  line  vss   20f
 * Gate buffers of one window stack gate
 * ---------------------------------------------------------------------------
 * Sized for a fan-out of 1.5 into a stack gate of weight k: NMOS gates of
-* 6u and PMOS gates of 12u per unit weight.
+* 6u and PMOS gates of 12u per unit of k. Slice weights 1, 2 and 4 take k of
+* 2, 4 and 8.
 .subckt combiner_nbuf line sel gate vddc vss k=1
 XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={k}
 XN     a     sel   gate  vddc  vss  combiner_nand  wn={2u*k}  wp={2u*k}  ng={k}
@@ -236,20 +237,20 @@ XB0    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
 +      poff0_0 poff0_1 poff0_2 poff0_3 poff0_4 poff0_5 poff0_6 poff0_7
 +      non0_0 non0_1 non0_2 non0_3 non0_4 non0_5 non0_6 non0_7
 +      noff0_0 noff0_1 noff0_2 noff0_3 noff0_4 noff0_5 noff0_6 rest0
-+      vddc vss combiner_slice k=1
++      vddc vss combiner_slice k=2
 XB1    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
 +      sh1 sh4 sh7 sh10 sh13 sh16 sh19 sh22
 +      pon1_0 pon1_1 pon1_2 pon1_3 pon1_4 pon1_5 pon1_6 pon1_7
 +      poff1_0 poff1_1 poff1_2 poff1_3 poff1_4 poff1_5 poff1_6 poff1_7
 +      non1_0 non1_1 non1_2 non1_3 non1_4 non1_5 non1_6 non1_7
 +      noff1_0 noff1_1 noff1_2 noff1_3 noff1_4 noff1_5 noff1_6 rest1
-+      vddc vss combiner_slice k=2
++      vddc vss combiner_slice k=4
 XB2    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
 +      sh2 sh5 sh8 sh11 sh14 sh17 sh20 sh23
 +      pon2_0 pon2_1 pon2_2 pon2_3 pon2_4 pon2_5 pon2_6 pon2_7
 +      poff2_0 poff2_1 poff2_2 poff2_3 poff2_4 poff2_5 poff2_6 poff2_7
 +      non2_0 non2_1 non2_2 non2_3 non2_4 non2_5 non2_6 non2_7
 +      noff2_0 noff2_1 noff2_2 noff2_3 noff2_4 noff2_5 noff2_6 rest2
-+      vddc vss combiner_slice k=4
++      vddc vss combiner_slice k=8
 
 .ends combiner

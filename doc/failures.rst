@@ -105,9 +105,59 @@ come from block benches at the typical corner unless a corner is named.
 
 14. Tune bench, composition against direct runs at slow corners
     At slow_hot and slow_cold the step of the composed curve at the carry
-    255/256 (near 2 GHz) differs from direct segment runs by 4.2 and 5.7 MHz,
-    against the 2 MHz the bench allows, with 17 and with 33 carrier samples
-    alike, so the cause is not the interpolation. The divider sweep steps
-    through the words in order with 60 ns of recharge, while each segment run
-    starts from a settled operating point; a history effect of that size at
-    the slow corners has not been ruled out. Still open.
+    255/256 (near 2 GHz) differed from direct segment runs by 4.2 and
+    5.7 MHz, against the 2 MHz the bench allows, with 17 and with 33 carrier
+    samples alike, so the interpolation was not the cause. A sweep of the
+    words in order matched settled single-word runs within 5 uV, which ruled
+    out history. The likely cause was the 40 ns SHARE, which did not settle
+    at the slow corners, together with different line drive in the divider
+    and the segment runs. Fixed with SHARE of 6 cycles at 50 MHz in both,
+    the chain's line drivers with 150 fF of line in both, and f(V_res) taken
+    from each segment run's own V_res. Composed and direct steps now agree
+    within 0.06 to 0.45 MHz.
+
+15. Combiner, phase-splitter taps in the reservoir domain
+    The first taps of the window-stack path were phase splitters on the odd
+    reservoir, with even edges through the transmission-gate branch and odd
+    edges through the inverter branch into identical level shifters. On a
+    chain segment the even and odd paths differed by 17, 37 and 113 ps at
+    slow_hot, typical and fast_cold. The transmission gate passes the
+    chain's slow rising edge on to the shifter, which trips well above
+    mid-swing when V_res is low. Replaced by a tap with no gate in the
+    reservoir domain. Even edges drive a common-source NMOS and odd edges
+    the source of a common-gate NMOS whose gate sits on the odd reservoir,
+    both into the same cross-coupled latch on vddc, and a splitter on vddc
+    then gives both line polarities. Even and odd line delays now differ by
+    -3.7, +3 and +12.8 ps at fast_cold, typical and slow_hot, which still
+    leaves fast_cold and slow_hot outside the 3 ps window budget.
+
+16. Whole edge path, no operating point
+    Decks holding the chain, the window-stack combiner, the PA and the bias
+    together found no operating point even at typical. Both gmin and source
+    stepping failed after about 9 CPU minutes. The decks now skip the
+    operating point and start with uic from .ic values, with the rails
+    charged and the sequencer in reset. A transient operating point in any
+    log fails the run, because it leaves the tap latches wherever the ramp
+    put them.
+
+17. Core, t_r = t_f by PMOS width
+    The drive node's high time is t_f/(t_r + t_f) of the chain, so the
+    unit's PMOS was widened in search of t_r = t_f. At typical t_r/t_f
+    reads 1.16 with 32 um, 1.11 with 40 um and 1.09 with 44 um. Only 56 um
+    reaches 1.04, with a 12 % lower carrier and 92 mV of sag. A narrower
+    NMOS (8 um) gives 1.005, but word 0 at slow_cold then reaches e5 only at
+    about 8.7 ns, past the tune bench's 8 ns wait, which stalls the bench.
+    Not fixed. The unit keeps 32 um, t_r/t_f stays 1.14 to 1.17, and the
+    high time follows the chain's own ratio.
+
+18. Core, carry 3/4 at the bcs cap corner
+    With the trims on bits 5 to 9 raised, every carry reads 0.5 LSB or more
+    at fast_cold except 3/4, which reads 0.494 LSB. The missing weight is
+    smaller than one minimum MIM, and a junction trim on bit 2 would take
+    about 0.26 LSB from every higher carry. Still open.
+
+19. Standby deck, transient run twice
+    The standby deck held .meas lines in the netlist together with a
+    .control block that calls run. In batch mode ngspice then ran the
+    analysis a second time, and every param measure of the second pass
+    failed. All measures were moved into the .control block.

@@ -39,16 +39,6 @@ def _window(times, values, start, stop):
     return times, values, inside
 
 
-def _mid_level(times, values, start, stop, min_swing):
-    """Half of the window's own swing, or None for a node that does not swing."""
-    min_swing = _positive("min_swing", min_swing)
-    times, values, inside = _window(times, values, start, stop)
-    low, high = values[inside].min(), values[inside].max()
-    if high - low < min_swing:
-        return times, values, None
-    return times, values, (low + high) / 2
-
-
 def _counts(name, counts):
     if counts is None or isinstance(counts, (str, bytes)):
         raise ValueError(f"{name} must be a list of counts")
@@ -65,28 +55,63 @@ def _counts(name, counts):
 # Drive nodes
 # ---------------------------------------------------------------------------
 
+def _excursions(times, values, start, stop, min_swing):
+    """Alternating rises and falls of at least min_swing inside the window,
+    each as (first index, last index, low, high): a rise runs from a local
+    low to the next local high, a fall the other way."""
+    min_swing = _positive("min_swing", min_swing)
+    times, values, inside = _window(times, values, start, stop)
+    index = np.nonzero(inside)[0]
+    found = []
+    low_at = high_at = index[0]
+    rising = None
+    for k in index[1:]:
+        if rising is not True:
+            if values[k] < values[low_at]:
+                low_at = k
+            if values[k] >= values[low_at] + min_swing:
+                if rising is False:
+                    found.append(("fall", high_at, low_at))
+                rising, high_at = True, k
+        if rising is True:
+            if values[k] > values[high_at]:
+                high_at = k
+            if values[k] <= values[high_at] - min_swing:
+                found.append(("rise", low_at, high_at))
+                rising, low_at = False, k
+    if rising is True:
+        found.append(("rise", low_at, high_at))
+    elif rising is False and values[high_at] - values[low_at] >= min_swing:
+        found.append(("fall", high_at, low_at))
+    return times, values, found
+
+
+def _mid_crossing(times, values, first, last):
+    """Where values cross half-way between their levels at first and last."""
+    level = 0.5 * (values[first] + values[last])
+    span = slice(first, last + 1)
+    edge = "rise" if values[last] > values[first] else "fall"
+    return edges.crossings(times[span], values[span], level, edge)[0]
+
+
 def sub_pulse_instants(times, values, start, stop, min_swing):
-    """Rising crossings of the window's own mid level; none where the node stays flat."""
-    times, values, level = _mid_level(times, values, start, stop, min_swing)
-    if level is None:
-        return np.array([])
-    return edges.crossings(times, values, level, "rise", start, stop)
+    """Rising crossings of a drive node, each at half of its own sub-pulse's
+    swing, so a node whose mean drifts during the burst is still read at the
+    middle of every edge. Rises smaller than min_swing are not sub-pulses."""
+    times, values, found = _excursions(times, values, start, stop, min_swing)
+    return np.array([_mid_crossing(times, values, first, last) for kind, first, last in found if kind == "rise"])
 
 
 def high_fractions(times, values, start, stop, min_swing):
-    """Share of each full period, rise to next rise, spent above the mid level."""
-    times, values, level = _mid_level(times, values, start, stop, min_swing)
-    if level is None:
-        return np.array([])
-
-    rises = edges.crossings(times, values, level, "rise", start, stop)
-    falls = edges.crossings(times, values, level, "fall", start, stop)
+    """Share of each full period, rise to next rise, spent above the middle
+    of its own edges."""
+    times, values, found = _excursions(times, values, start, stop, min_swing)
+    crossings = [(kind, _mid_crossing(times, values, first, last)) for kind, first, last in found]
     fractions = []
-    for rise, next_rise in zip(rises[:-1], rises[1:]):
-        between = falls[(falls > rise) & (falls < next_rise)]
-        if len(between) != 1:
-            raise ValueError(f"{len(between)} falling crossings between the rises at {rise:g} and {next_rise:g} s")
-        fractions.append((between[0] - rise) / (next_rise - rise))
+    for k in range(len(crossings) - 2):
+        (first, rise), (second, fall), (third, next_rise) = crossings[k:k + 3]
+        if (first, second, third) == ("rise", "fall", "rise"):
+            fractions.append((fall - rise) / (next_rise - rise))
     return np.array(fractions)
 
 

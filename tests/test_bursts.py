@@ -81,6 +81,25 @@ def test_one_stretched_period_reads_two_percent():
     assert spread == pytest.approx(2.0, abs=0.05)
 
 
+def test_drifting_node_is_read_at_each_sub_pulse_own_middle():
+    # a swing of 0.3 V on a mean that climbs by 0.4 V over the burst, as a
+    # drive node that cannot reach the rails
+    t, v, rises = train(low=0.0, high=0.3)
+    drift = 0.4 * np.clip((t - 0.5e-9) / (8 * PERIOD), 0, 1)
+    found = bursts.sub_pulse_instants(t, v + drift, 0.2e-9, 2.4e-9, 0.1)
+    assert len(found) == 8
+    assert found == pytest.approx(rises, abs=2e-12)
+    assert bursts.worst_spread([found])[0] < 1.0
+    fractions = bursts.high_fractions(t, v + drift, 0.2e-9, 2.4e-9, 0.1)
+    assert fractions == pytest.approx(np.full(7, 0.5), abs=0.02)
+
+
+def test_ripple_below_the_swing_is_no_sub_pulse():
+    t, v, _ = train(low=0.0, high=0.3)
+    assert len(bursts.sub_pulse_instants(t, v, 0.2e-9, 2.4e-9, 0.35)) == 0
+    assert len(bursts.sub_pulse_instants(t, v, 0.2e-9, 2.4e-9, 0.25)) == 8
+
+
 def test_flat_node_has_no_sub_pulses():
     t = np.linspace(0, 2e-9, 2001)
     v = 0.6 + 1e-3 * np.sin(2 * np.pi * 7.5e9 * t)

@@ -22,7 +22,8 @@ ANTENNA = 50.0
 HIGH_LIMITS = (0.46, 0.54)
 FLOAT_LIMIT = 15e-12
 SLICES = 3
-IDLE = 60e-9
+MIN_SWING = 0.1                                       # share of vddc that makes a sub-pulse
+IDLE = 250e-9                                          # vddc behind its header settles from the .ic start
 VBN, VBP_DROP = 0.74, 0.71
 
 
@@ -122,12 +123,12 @@ def one_run(setting, word, levels, name):
     counts, instants, worst_high, longest_float = [], [], [], 0.0
     for k in range(SLICES):
         drive = raw.vector(vectors, f"v(xpa.drive{k})")
-        found = bursts.sub_pulse_instants(time, drive, start, stop, min_swing=0.3 * vddc)
+        found = bursts.sub_pulse_instants(time, drive, start, stop, min_swing=MIN_SWING * vddc)
         counts.append(len(found))
         instants.append(found)
         print(f"# {label} slice {k}: {len(found)} sub-pulses, expected {expected[k]}", flush=True)
-        if len(found) >= 2:
-            highs = bursts.high_fractions(time, drive, start, stop, min_swing=0.3 * vddc)
+        if len(found) >= 3:
+            highs = bursts.high_fractions(time, drive, start, stop, min_swing=MIN_SWING * vddc)
             if len(highs):
                 worst_high.append((highs.min(), highs.max()))
                 deck.figure(f"{label}_high_min_s{k}_pct", 100 * highs.min())
@@ -140,9 +141,9 @@ def one_run(setting, word, levels, name):
     deck.figure(f"{label}_rfout_cycles", cycles)
     deck.figure(f"{label}_float_ps", 1e12 * longest_float)
     deck.figure(f"{label}_pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, stop + 3e-9))
-    comb = energy.supply_energy(time, raw.vector(vectors, "v(vddc_comb)"), -raw.vector(vectors, "i(vcomb)"),
+    comb = energy.supply_energy(time, raw.vector(vectors, "v(vddc_comb)"), raw.vector(vectors, "i(vcomb)"),
                                 start - 0.2e-9, stop + 3e-9)
-    pa = energy.supply_energy(time, raw.vector(vectors, "v(vdd_pa)"), -raw.vector(vectors, "i(vpa)"),
+    pa = energy.supply_energy(time, raw.vector(vectors, "v(vdd_pa)"), raw.vector(vectors, "i(vpa)"),
                               start - 0.2e-9, stop + 3e-9)
     deck.figure(f"{label}_combiner_energy_pj", 1e12 * comb)
     deck.figure(f"{label}_pa_energy_pj", 1e12 * pa)
