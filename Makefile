@@ -7,7 +7,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ      := build/seq
 
-.PHONY: all seq test burst signoff clean
+.PHONY: all seq test burst slice blocks signoff clean
 
 all: seq
 
@@ -29,9 +29,19 @@ test:
 burst: seq
 	signoff sim signoff/pulser.toml burst --corner typical
 
+# edge path block bench at its two corners
+slice:
+	signoff sim benches/blocks/blocks.toml slice --corner slow_hot --out build/signoff/slice_slow_hot
+	signoff sim benches/blocks/blocks.toml slice --corner fast_cold --out build/signoff/slice_fast_cold
+
+# bias and decoupling block bench
+blocks:
+	signoff sim benches/blocks/blocks.toml bias --corner slow_cold --out build/signoff/bias_slow_cold
+
 # every check
 signoff: seq
 	signoff run signoff/pulser.toml
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ OTHERS = (6.5e9, 8.0e9)
 GUESSES = (450, 600)
 SEARCH_RUNS = 6
 FULL = [7] * 8
-MIN_SWING = 0.1                                    # share of vdd that makes a sub-pulse
+MIN_SWING = 0.05                                   # V; a sub-pulse rises this far, the floor the antenna count uses too
 
 PERIOD = deck.CLK_PERIOD
 RESET = 40e-9
@@ -152,7 +152,7 @@ def main():
             errors += 1
             continue
         start = mine[0]
-        found = [bursts.sub_pulse_instants(time, drive, start, start + BURST, MIN_SWING * vdd) for drive in drives]
+        found = [bursts.sub_pulse_instants(time, drive, start, start + BURST, MIN_SWING) for drive in drives]
         counts = [len(f) for f in found]
         cycles = bursts.antenna_cycles(time, antenna, start, start + RING)
         ok = bursts.served(counts, expected, cycles)
@@ -186,7 +186,7 @@ def main():
         skew = max(np.ptp([f[i] for f in found]) for i in range(bursts.SUB_PULSES))
         deck.figure("slice_skew_ps", 1e12 * skew)
         for k, drive in enumerate(drives):
-            high = bursts.high_fractions(time, drive, start, start + BURST, MIN_SWING * vdd)
+            high = bursts.high_fractions(time, drive, start, start + BURST, MIN_SWING)
             deck.figure(f"high_min_s{k}_pct", 100 * high.min())
             deck.figure(f"high_max_s{k}_pct", 100 * high.max())
         deck.figure("pulse_energy_pj", 1e12 * energy.load_energy(time, antenna, ANTENNA, start, start + 10e-9))

@@ -81,8 +81,7 @@ Cline  line  vss   20f
 * Gate buffers of one window stack gate
 * ---------------------------------------------------------------------------
 * Sized for a fan-out of 1.5 into a stack gate of weight k: NMOS gates of
-* 6u and PMOS gates of 12u per unit of k. Slice weights 1, 2 and 4 take k of
-* 2, 4 and 8.
+* 6u and PMOS gates of 12u per unit of k, which is the slice weight.
 .subckt combiner_nbuf line sel gate vddc vss k=1
 XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={k}
 XN     a     sel   gate  vddc  vss  combiner_nand  wn={2u*k}  wp={2u*k}  ng={k}
@@ -107,7 +106,7 @@ XN     a     off   sel   vddc  vss  combiner_nand  wn={1u*k}  wp={1u*k}  ng={k}
 * Every step line carries three equal inputs in each slice: even lines a
 * pull-up turn-on, a pull-down turn-off and a dummy select, odd lines a
 * pull-up turn-off, a pull-down turn-on and the select of the sub-pulse.
-.subckt combiner_slice l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
+.subckt combiner_slice l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 + sh0 sh1 sh2 sh3 sh4 sh5 sh6 sh7
 + pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7
 + poff0 poff1 poff2 poff3 poff4 poff5 poff6 poff7
@@ -175,7 +174,7 @@ XNOF4  l10   sel5  noff4 vddc  vss  combiner_nbuf  k={k}
 XNOF5  l12   sel6  noff5 vddc  vss  combiner_nbuf  k={k}
 XNOF6  l14   sel7  noff6 vddc  vss  combiner_nbuf  k={k}
 
-* dummy inputs: the third on even lines, all three on line 16
+* dummy inputs, the third on even lines
 XD0    l0    vddc  d0    vddc  vss  combiner_select  k={k}
 XD2    l2    vddc  d2    vddc  vss  combiner_select  k={k}
 XD4    l4    vddc  d4    vddc  vss  combiner_select  k={k}
@@ -184,9 +183,6 @@ XD8    l8    vddc  d8    vddc  vss  combiner_select  k={k}
 XD10   l10   vddc  d10   vddc  vss  combiner_select  k={k}
 XD12   l12   vddc  d12   vddc  vss  combiner_select  k={k}
 XD14   l14   vddc  d14   vddc  vss  combiner_select  k={k}
-XD16A  l16   d16a  vddc  vss   combiner_inv  wn={2u*k}  wp={3.2u*k}  ng={k}
-XD16B  l16   d16b  vddc  vss   combiner_inv  wn={1u*k}  wp={1.6u*k}  ng={k}
-XD16C  l16   d16c  vddc  vss   combiner_inv  wn={1u*k}  wp={1.6u*k}  ng={k}
 
 .ends combiner_slice
 
@@ -228,29 +224,29 @@ XT12   e12   r6    l12   vddc  vss  combiner_tap_even
 XT13   e13   r6    l13   vddc  vss  combiner_tap_odd
 XT14   e14   r7    l14   vddc  vss  combiner_tap_even
 XT15   e15   r7    l15   vddc  vss  combiner_tap_odd
-XT16   e16   r7    l16   vddc  vss  combiner_tap_even
+Ce16   e16   vss   20f                                                 $ tap load, so the end dummy switches like the units
 
 * slices, weights 1, 2 and 4; slice k takes bit k of every sub-pulse's level
-XB0    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
+XB0    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 +      sh0 sh3 sh6 sh9 sh12 sh15 sh18 sh21
 +      pon0_0 pon0_1 pon0_2 pon0_3 pon0_4 pon0_5 pon0_6 pon0_7
 +      poff0_0 poff0_1 poff0_2 poff0_3 poff0_4 poff0_5 poff0_6 poff0_7
 +      non0_0 non0_1 non0_2 non0_3 non0_4 non0_5 non0_6 non0_7
 +      noff0_0 noff0_1 noff0_2 noff0_3 noff0_4 noff0_5 noff0_6 rest0
-+      vddc vss combiner_slice k=2
-XB1    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
++      vddc vss combiner_slice k=1
+XB1    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 +      sh1 sh4 sh7 sh10 sh13 sh16 sh19 sh22
 +      pon1_0 pon1_1 pon1_2 pon1_3 pon1_4 pon1_5 pon1_6 pon1_7
 +      poff1_0 poff1_1 poff1_2 poff1_3 poff1_4 poff1_5 poff1_6 poff1_7
 +      non1_0 non1_1 non1_2 non1_3 non1_4 non1_5 non1_6 non1_7
 +      noff1_0 noff1_1 noff1_2 noff1_3 noff1_4 noff1_5 noff1_6 rest1
-+      vddc vss combiner_slice k=4
-XB2    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16
++      vddc vss combiner_slice k=2
+XB2    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 +      sh2 sh5 sh8 sh11 sh14 sh17 sh20 sh23
 +      pon2_0 pon2_1 pon2_2 pon2_3 pon2_4 pon2_5 pon2_6 pon2_7
 +      poff2_0 poff2_1 poff2_2 poff2_3 poff2_4 poff2_5 poff2_6 poff2_7
 +      non2_0 non2_1 non2_2 non2_3 non2_4 non2_5 non2_6 non2_7
 +      noff2_0 noff2_1 noff2_2 noff2_3 noff2_4 noff2_5 noff2_6 rest2
-+      vddc vss combiner_slice k=8
++      vddc vss combiner_slice k=4
 
 .ends combiner

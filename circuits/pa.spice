@@ -8,13 +8,13 @@
 * The turn-on device sits at the drive node, where its gate edge decides the
 * sub-pulse; the turn-off device holds the rail side.
 .subckt pa_up on off drive upper k=1
-XOFF   mid    off    upper  upper  sg13_lv_pmos  w={24u*k}  l=0.13u  ng={8*k}   $ twice the NMOS, so both windows move the node alike
-XON    drive  on     mid    upper  sg13_lv_pmos  w={24u*k}  l=0.13u  ng={8*k}
+XOFF   mid    off    upper  upper  sg13_lv_pmos  w={12u*k}  l=0.13u  ng={4*k}   $ twice the NMOS, so both windows move the node alike
+XON    drive  on     mid    upper  sg13_lv_pmos  w={12u*k}  l=0.13u  ng={4*k}
 .ends pa_up
 
 .subckt pa_down on off drive lower vss k=1
-XON    drive  on     mid    vss    sg13_lv_nmos  w={12u*k}  l=0.13u  ng={4*k}   $ 12u per unit weight: half the size loses sub-pulses at slow_hot
-XOFF   mid    off    lower  vss    sg13_lv_nmos  w={12u*k}  l=0.13u  ng={4*k}
+XON    drive  on     mid    vss    sg13_lv_nmos  w={6u*k}   l=0.13u  ng={2*k}   $ 6u per unit weight keeps the 60 pJ supply row; twice that loses 15 pJ per burst
+XOFF   mid    off    lower  vss    sg13_lv_nmos  w={6u*k}   l=0.13u  ng={2*k}
 .ends pa_down
 
 * ---------------------------------------------------------------------------
@@ -52,7 +52,7 @@ XD6    non6  noff6  drive  lower  vss  pa_down  k={k}
 XD7    non7  vddc   drive  lower  vss  pa_down  k={k}
 
 * rest device, holds the node low outside the burst, also in standby
-XREST  drive  rest   vss    vss    sg13_lv_nmos  w={12u*k}  l=0.13u  ng={4*k}
+XREST  drive  rest   vss    vss    sg13_lv_nmos  w={6u*k}   l=0.13u  ng={2*k}
 
 * coupling to pa_out
 XC     drive  pa_out cap_cmim  w={9.7u*k}  l=9.7u                      $ 143 fF per unit weight

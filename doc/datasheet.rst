@@ -118,7 +118,7 @@ the word.
 
 Every chain edge has its own level-shifter tap, so no edge passes a gate in
 the reservoir domain. The edges of each even unit and the odd unit after it
-take the odd unit's reservoir as their reference, and e16 takes U15's. Each
+take the odd unit's reservoir as their reference. Each
 tap holds two input NMOS on one cross-coupled latch on vddc. An even
 (rising) edge switches it through a common-source NMOS, and an odd (falling)
 edge through a common-gate NMOS whose source takes the edge and whose gate
@@ -135,7 +135,9 @@ followed by a NAND2 with a static select, sized for a fan-out of about 1.5.
 The step device of the NAND sits at its output, so every buffer switches
 through the same device whatever its select. Every step line carries three
 equal inputs in each slice, which keeps the even and odd lines matched. The
-table lists the inputs of the 17 step lines in one slice.
+table lists the inputs of the 16 step lines in one slice. The end dummy's
+edge e16 carries a 20 fF load estimate in place of a tap, so it switches
+like the other edges.
 
 ================  =====  =====================================================
 Step line         Edge   Inputs in each slice
@@ -143,7 +145,6 @@ Step line         Edge   Inputs in each slice
 0                 falls  pull-up 0 turn-on, rest device, dummy
 2i, i = 1 to 7    falls  pull-up i turn-on, pull-down i-1 turn-off, dummy
 2i+1, i = 0 to 7  rises  pull-up i turn-off, pull-down i turn-on, select of i
-16                falls  three dummy inverters
 ================  =====  =====================================================
 
 A cleared shape bit holds the pull-up turn-on gate of its sub-pulse off in
@@ -163,9 +164,9 @@ l = 0.13 um.
 =============================  ========  ==================================
 Device                         Count     Size per unit weight
 =============================  ========  ==================================
-pull-up window stack           8         two PMOS in series, 24 um each
-pull-down window stack         8         two NMOS in series, 12 um each
-rest NMOS to vss               1         12 um
+pull-up window stack           8         two PMOS in series, 12 um each
+pull-down window stack         8         two NMOS in series, 6 um each
+rest NMOS to vss               1         6 um
 coupling MIM to pa_out         1         143 fF
 =============================  ========  ==================================
 
@@ -188,7 +189,7 @@ rail carries 10 pF of MIM decoupling.
 =========
 
 The combiner runs from vddc, which comes from vdd through a PMOS header
-(50 um, l = 0.26 um, about 118 ohm at slow_hot). The header is driven from
+(50 um, l = 0.26 um, about 120 ohm at slow_hot). The header is driven from
 bias_en and opens in standby. vddc then settles where the header's leakage
 meets the combiner's, and every combiner input rests at vss or vdd, so a
 low vddc draws no crossover current. The chain and dividers, the sequencer,
@@ -210,8 +211,9 @@ The slice block bench runs the chain, the taps, the gate buffers, the PA,
 the bias cell, the decoupling and the matching network together, with the
 bond pad and a 50 ohm antenna at rfout. The word is found on a chain
 segment for 7.5 GHz at typical, 8.0 GHz at slow_hot and 6.5 GHz at
-fast_cold. A sub-pulse is counted at a drive node when it swings at least a
-tenth of vddc, and each edge is read at the middle of its own swing. Pulse
+fast_cold. A sub-pulse is counted at a drive node when it rises by at least
+50 mV, the floor of the antenna count, and each edge is read at the middle
+of its own swing. Pulse
 energy is taken in the antenna, and combiner and PA energy from their
 supplies over one burst.
 
@@ -225,17 +227,22 @@ over all three drive nodes.
 Figure               typical   slow_hot  fast_cold  Unit
 ===================  ========  ========  =========  =====
 Word                 601       925       312
-Carrier at the word  7.53      8.02      6.54       GHz
-Sub-pulses           8, 8, 8   5, 8, 8   8, 8, 8
-Cycles at rfout      8         8         6
-High time (%)        38 to 47  45 to 52  35 to 44
-Pulse energy         0.32      0.12      0.60       pJ
-Combiner energy      15.2      12.2      19.2       pJ
-PA energy            4.9       2.4       9.6        pJ
+Carrier, drive node  7.40      7.81      6.43       GHz
+Sub-pulses           8, 8, 8   2, 8, 8   8, 8, 8
+Cycles at rfout      8         8         8
+High time (%)        34 to 44  41 to 50  34 to 43
+Period spread (%)    2.4       7.9       3.0
+Pulse energy         0.19      0.07      0.44       pJ
+Combiner energy      8.8       7.1       10.8       pJ
+PA energy            2.7       1.3       5.6        pJ
 ===================  ========  ========  =========  =====
 
-At slow_hot the weight-1 slice misses three of its eight sub-pulses. The
-other two slices pass all eight, and rfout still shows eight cycles.
+The carrier at the drive nodes is about 2 % below the segment's at the same
+word, because the segment carries a capacitor estimate of the tap's load.
+At slow_hot the weight-1 slice keeps only two of its eight sub-pulses, and
+its period spread is that of the other two slices. Those two show all eight
+and rfout shows eight cycles. The combiner and PA energies cover the launch
+wave only; the return wave costs about as much again.
 
 9. Bias
 =======

@@ -97,8 +97,8 @@ by window stacks. The table gives the findings.
 =====  ============================================  ===========  ====================================================  ============================================
 No.    Failing case                                  Severity     Fix                                                   Covered by
 =====  ============================================  ===========  ====================================================  ============================================
-DR13   Carrier-rate pulses cannot cross CMOS stages  high         Window stacks. One tap per chain edge (e0 to e16)     ``burst.burst_errors`` at every corner;
-       at slow_hot. Pair cells, trees and                         feeds 17 step lines on vddc. Each stack gate has its  ``slice.full_rfout_cycles`` and the high
+DR13   Carrier-rate pulses cannot cross CMOS stages  high         Window stacks. One tap per chain edge (e0 to e15)     ``burst.burst_errors`` at every corner;
+       at slow_hot. Pair cells, trees and                         feeds 16 step lines on vddc. Each stack gate has its  ``slice.full_rfout_cycles`` and the high
        pre-drivers merge or lose them.                            own two-stage buffer (an inverter, then a NAND2       times (``slice.full_high_min_s0_pct`` and
                                                                   whose second input is a static select) sized for a    the like) at slow_hot (8.0 GHz) and
                                                                   fan-out of about 1.5. Each slice has 8 pull-up        fast_cold (6.5 GHz)
@@ -151,7 +151,7 @@ DR22   No operating point for the whole pulser at    high         The slice benc
                                                                   in reset. A log that shows a transient operating
                                                                   point fails the run.
 DR23   Standby 2.7 uW at fast_hot                    stretch row  vddc comes from vdd through a PMOS header (50 um,     ``standby.power_uw`` at fast_hot, 2.81 uW on
-                                                                  l = 0.26 um, about 118 ohm at slow_hot) that opens    the previous pulser; open
+                                                                  l = 0.26 um, about 120 ohm at slow_hot) that opens    the previous pulser; open
                                                                   in standby. The standby bench starts from zero with
                                                                   uic, en and clk low.
 DR24   The sign-off run takes about 250 CPU          high         Every bench prints its own CPU minutes. CI prints a   ``cpu_min`` of every bench and CI's CPU
@@ -214,7 +214,7 @@ DR34   A resonated drive node lifts the pulse        high         The drive node
 DR35   Stack gate polarity, unequal step-line        high         The splitter on vddc in each tap gives both           Slice bench high times at slow_hot
        loads, the front dummy's reservoir and the                 polarities with equal stages. Every step line         (8.0 GHz), ``burst.period_var_pct``,
        resonated node                                             carries three equal inputs in every slice (a dummy    ``burst.supply_energy_pj`` and
-                                                                  select on even lines, all three dummies on line 16).  ``burst.burst_errors``
+                                                                  select on even lines); e16 carries a tap load.        ``burst.burst_errors``
                                                                   The front dummy keeps its own divider, and the end
                                                                   dummy is the unit inverter alone on U14's reservoir.
                                                                   The drive nodes are plain, so the rest device raises

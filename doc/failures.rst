@@ -161,3 +161,36 @@ come from block benches at the typical corner unless a corner is named.
     .control block that calls run. In batch mode ngspice then ran the
     analysis a second time, and every param measure of the second pass
     failed. All measures were moved into the .control block.
+
+20. PA, pulse energy with window stacks (three attempts)
+    The first window stacks (PMOS 12 um and NMOS 6 um per unit weight, 143 fF
+    of coupling MIM per unit weight) gave 0.25 pJ at typical (carrier
+    6.31 GHz) and 0.07 pJ at slow_hot (7.66 GHz) in the slice block bench.
+    The drive node carries the drains of all 17 devices and its MIM, so each
+    stack (about 130 ohm for the weight-4 slice at typical) cannot swing it
+    rail to rail within a window. Attempt 1 halved the coupling MIM: 0.14 pJ
+    at typical (6.31 GHz) and 0.04 pJ at slow_hot (8.02 GHz). Attempt 2
+    doubled the stacks and their gate buffers: 0.38 pJ at typical
+    (6.29 GHz), 0.32 pJ at 7.53 GHz once the tap line drivers were
+    rebalanced, and 0.12 pJ at slow_hot (8.02 GHz). Attempt 3 doubled the
+    stacks and halved the MIM: 0.18 pJ at typical (6.29 GHz) and 0.06 pJ at
+    slow_hot (8.02 GHz). None comes near the 1 pJ row, which stays open with
+    the best figure of attempt 2. The slow corners were run after the first
+    IDLE was lengthened to 250 ns (entry 21), the 6.3 GHz typical runs
+    before it.
+
+21. Slice block bench, reservoirs short after the .ic start
+    With a 60 ns first IDLE the slice block bench found V_res 16 mV below a
+    segment run at the same word, so the carrier read 8 % low. The MOS
+    decoupling on vdd and vddc starts without its internal charge under uic,
+    and vdd was still 30 mV low when IDLE ended. The first IDLE now lasts
+    250 ns.
+
+22. Whole pulser, supply energy with doubled stacks
+    With the doubled stacks of entry 20 the whole pulser served all three
+    triggers at typical, but drew 74.5 pJ per 500 ns period at 7.5 GHz
+    against 60 pJ. The return wave switches every gate buffer and stack
+    back, so the edge path costs about twice the 20 pJ seen in one launch
+    wave. The stacks went back to 12 um and 6 um per unit weight, which
+    saves about 15 pJ, and the tap on e16, whose line drove only dummy
+    inputs, gave way to a 20 fF load estimate.

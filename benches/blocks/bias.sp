@@ -55,14 +55,14 @@ Cpz      vbpz      vddz      1.5p
 * Decoupling
 * ---------------------------------------------------------------------------
 * A 20 mV/us supply ramp gives the capacitance, and the 1 mA load on the
-* second copy gives the vddc resistor.
+* second copy gives the on-resistance of the vddc header.
 Vsupc    supc      0         pwl(0 {vdd} 6u {vdd} 7u {vdd+0.02})
 Rfeedc   supc      vddcap    10
-Xcap     vddcap    vddccap   0       decap
+Xcap     vddcap    vddccap   0       vddcap    decap
 
 Vsupr    supr      0         {vdd}
 Rfeedr   supr      vddres    10
-Xres     vddres    vddcres   0       decap
+Xres     vddres    vddcres   0       vddres    decap
 Iload    vddcres   0         1m
 
 * ---------------------------------------------------------------------------

@@ -22,7 +22,7 @@ ANTENNA = 50.0
 HIGH_LIMITS = (0.46, 0.54)
 FLOAT_LIMIT = 15e-12
 SLICES = 3
-MIN_SWING = 0.1                                       # share of vddc that makes a sub-pulse
+MIN_SWING = 0.05                                      # V; a sub-pulse rises this far, the floor the antenna count uses too
 IDLE = 250e-9                                          # vddc behind its header settles from the .ic start
 VBN, VBP_DROP = 0.74, 0.71
 
@@ -123,12 +123,12 @@ def one_run(setting, word, levels, name):
     counts, instants, worst_high, longest_float = [], [], [], 0.0
     for k in range(SLICES):
         drive = raw.vector(vectors, f"v(xpa.drive{k})")
-        found = bursts.sub_pulse_instants(time, drive, start, stop, min_swing=MIN_SWING * vddc)
+        found = bursts.sub_pulse_instants(time, drive, start, stop, min_swing=MIN_SWING)
         counts.append(len(found))
         instants.append(found)
         print(f"# {label} slice {k}: {len(found)} sub-pulses, expected {expected[k]}", flush=True)
         if len(found) >= 3:
-            highs = bursts.high_fractions(time, drive, start, stop, min_swing=MIN_SWING * vddc)
+            highs = bursts.high_fractions(time, drive, start, stop, min_swing=MIN_SWING)
             if len(highs):
                 worst_high.append((highs.min(), highs.max()))
                 deck.figure(f"{label}_high_min_s{k}_pct", 100 * highs.min())

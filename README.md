@@ -16,52 +16,41 @@ the carrier in steps of one divider LSB.
 ```
    clk trig en rst_n   tune[9:0]                 shape[23:0]
      |   |   |   |         |                          |
-  +--v---v---v---v---------v--+  divider lines   +----v---------------+
-  | sequencer (kit cells)     |----------------->| chain: launch      |
-  +------+-------------+------+   fire           | buffer, 18 cores   |
-         | bias_en     +------------------------>| (divider, C_R,     |
-         v                                       | unit), e[15:0],    |
-  +-------------+  vbn, vbp  +----------------+   | odd reservoirs     |
-  | bias        |----------->| SC class-D PA  |<--| combiner on vddc   |
-  | (const-gm)  |            | slices 1:2:4   |s  +--------------------+
-  +-------------+            +-------+--------+
+  +--v---v---v---v---------v--+  divider lines   +----v----------------+
+  | sequencer (kit cells)     |----------------->| chain: launch       |
+  +------+-------------+------+   fire           | buffer, 18 cores    |
+         | bias_en     +------------------------>| (unit, divider,     |
+         v                                       | C_R), e[16:0]       |
+  +-------------+  vbn, vbp  +-----------------+ +----------+----------+
+  | bias        |----------->| PA: window      |  step      | edges
+  | (const-gm)  |            | stacks, slices  |<-gates-----+ combiner: taps,
+  +-------------+            | 1:2:4           |   (96)       step lines, gate
+                             +-------+---------+              buffers on vddc
                                      | pa_out
                              +-------v--------+
                              | matching, Q=10 |---> rfout (50 ohm)
                              +----------------+
 ```
 
+Every chain edge has a level-shifter tap, and every tap drives one step line
+that carries a single transition per burst. Each sub-pulse is formed in the
+output stage itself: a pull-up window is two PMOS in series, turned on by
+step 2i and off by step 2i+1, and a pull-down window two NMOS in series. The
+drive node of each slice therefore toggles once for every chain edge.
+
 ## Results
 
-The table gives the figures of the sign-off run of 2026-12-20 (signoff
-1.6c, `signoff run signoff/pulser.toml`, schematic netlists with estimated
-wire loads, transistors throughout). Rows that are not met stand in
+The table gives the figures of the runs named in it, all on schematic
+netlists with estimated wire loads and transistors throughout. The whole
+pulser serves all three triggers at typical. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
-The whole pulser does not yet work: the combiner merges the eight
-sub-pulses, so no complete burst reaches the antenna, and the function,
-period and pulse-energy rows are open. The table gives the figures that the runs named below
-made, each at the corners where it was measured.
+RESULTS_TABLE
 
-| Row | Limit | Figure | Corner | Netlist | Run |
-|---|---|---|---|---|---|
-| function_typical | 0 errors | 4 (no complete burst) | typical | schematic | burst bench, `signoff sim` of 2026-12-20 |
-| pulse_energy | 1 pJ at least | 0.40 pJ | typical | schematic | burst bench, `signoff sim` of 2026-12-20 |
-| supply_energy | 60 pJ at most | 52.5 pJ | typical | schematic | burst bench, `signoff sim` of 2026-12-20 |
-| tune_fmin | 6.5 GHz at most | 1.58 / 3.66 / 3.06 GHz | typical / fast_hot / fast_cold | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| tune_fmax | 8.0 GHz at least | 13.96 / 17.31 / 18.76 GHz | typical / fast_hot / fast_cold | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| fine_step | 28 MHz at most | 16.9 / 17.8 / 21.1 MHz | typical / fast_hot / fast_cold | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| monotonic | 0 MHz at least | 3.54 / 0.57 / -0.03 MHz | typical / fast_hot / fast_cold | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| unit_mismatch | 1.5 % sigma | 1.62 % (25 samples) | typical | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| bias_startup | 2.0 us at most | 1.03 to 1.35 us | all five | schematic | sign-off run of 2026-12-20 (commit 8909084) |
-| standby (stretch) | 1 uW at most | 0.070 / 2.72 uW | typical / fast_hot | schematic | sign-off run of 2026-12-20 (commit 8909084) |
+The model, logic and flow rows have no bench yet. `signoff/pending` gives
+the reason for every open row, and doc/failures.rst records the attempts.
 
-At slow_hot and slow_cold the tune bench failed its own check of the
-composed curve against direct runs (4.2 and 5.7 MHz at the carry 255/256),
-so it gave no figure there. The burst bench of that sign-off run did not
-run (its deck lacked the kit's standard-cell library, since mended); the
-burst figures come from a later run of the burst bench alone. The model, logic and flow rows have no
-bench yet. `signoff/pending` gives the reason for every open row.
+CPU_NOTE
 
 ## Use
 
@@ -71,8 +60,8 @@ kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Run the whole pulser at the typical corner (word search, then three triggers
-and a shaped burst on transistors), printing its figures:
+Run the whole pulser at the typical corner (word search, then three
+triggers on transistors), printing its figures:
 
     make burst
 
@@ -80,8 +69,10 @@ Pass the tests of the measurement code:
 
     make test
 
-`make signoff` runs every bench at every corner, as CI does
-(`.ci/run`), and takes over an hour on eight cores.
+`make slice` runs the edge-path block bench at slow_hot (8.0 GHz word) and
+fast_cold (6.5 GHz word), and `make blocks` the bias and decoupling bench.
+`make signoff` runs every bench of both configurations at every corner, as
+CI does (`.ci/run`), which prints the CPU minutes of each bench.
 
 ## Layout of the repository
 
