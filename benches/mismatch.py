@@ -50,16 +50,8 @@ def body(setting):
     lines, fire = segment.controls(setting, WORD, CONTROL_PERIOD)
     lines.insert(0, ".include circuits/chain.spice")
 
-    # divider lines
-    for line in deck.CONTROL:
-        lines.append(f"XD{line} {line} {line}_b vdd 0 linedrv")
-        lines.append(f"CW{line} {line}_b 0 150f")
-
-    # launch buffer
-    lines += ["XLN1 lb fire 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
-              "XLP1 lb fire vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
-              "XLN2 din lb 0 0 sg13_lv_nmos w=6u l=0.13u ng=3",
-              "XLP2 din lb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6"]
+    # divider lines and launch buffer
+    lines += segment.drivers()
 
     # front dummy and units
     bus = " ".join(f"{line}_b" for line in deck.CONTROL)

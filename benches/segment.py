@@ -34,11 +34,10 @@ def controls(setting, word, control_period=deck.CLK_PERIOD, idle=IDLE):
     return lines, fire
 
 
-def body(setting, word, control_period=deck.CLK_PERIOD, taps=True):
-    """Front dummy core, UNITS cores and the end dummy unit, as in the chain."""
-    lines, fire = controls(setting, word, control_period)
-    lines.insert(0, ".include circuits/chain.spice")
-
+def drivers():
+    """Divider line drivers with their wire estimates, and the launch buffer
+    into din, as the chain has them."""
+    lines = []
     for line in deck.CONTROL:
         lines.append(f"XD{line} {line} {line}_b vdd 0 linedrv")
         lines.append(f"CW{line} {line}_b 0 150f")
@@ -46,6 +45,15 @@ def body(setting, word, control_period=deck.CLK_PERIOD, taps=True):
               "XLP1 lb fire vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
               "XLN2 din lb 0 0 sg13_lv_nmos w=6u l=0.13u ng=3",
               "XLP2 din lb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6"]
+    return lines
+
+
+def body(setting, word, control_period=deck.CLK_PERIOD, taps=True):
+    """Front dummy core, UNITS cores and the end dummy unit, as in the chain."""
+    lines, fire = controls(setting, word, control_period)
+    lines.insert(0, ".include circuits/chain.spice")
+
+    lines += drivers()
 
     bus = " ".join(f"{line}_b" for line in deck.CONTROL)
     nets = ["din", "dfo"] + [f"e{i}" for i in range(UNITS)]
