@@ -11,7 +11,7 @@ UNITS = 6
 TAP_LOAD = "20f"                                     # same carrier as the level-shifter tap at typical
 IDLE = 10e-9
 BREAK_CYCLES, SHARE_CYCLES, ISOLATE_CYCLES = 1, 6, 1
-WAIT = 8e-9
+WAIT = 12e-9                                          # word 0 at slow_cold reaches e5 about 10 ns after fire under the tap load
 TSTEP = "5n"
 DIRECT = "method=gear reltol=1e-5"
 
