@@ -21,7 +21,7 @@ MIN_SWING = 0.05                                   # V; a sub-pulse rises this f
 PERIOD = deck.CLK_PERIOD
 RESET = 40e-9
 WAKE_CYCLES = 10                                   # reset and en synchronisers, then the hold-off
-PAUSE = 1.0e-6                                     # clk held low while the bias settles
+PAUSE = 0.5e-6                                     # clk held low while the bias settles; it takes 0.53 us at most
 ACCEPT_CYCLES = 15
 ENERGY_PERIOD = 500e-9
 ANTENNA = 50.0
@@ -98,12 +98,14 @@ RESERVOIRS = {0: "v(xdut.xchain.res0)", 7: "v(xdut.r3)", 15: "v(xdut.r7)"}
 
 
 def find_words(setting):
-    """Word search on the segment: 7.5 GHz first, the others from its slope."""
+    """Word search on the segment: 7.5 GHz first, the others from its slope.
+    The segment carries the capacitor estimate of the taps, which halves the
+    cost of each run; the whole pulser then reports its own carrier."""
     seen = {}
 
     def measure(word):
         if word not in seen:
-            seen[word] = segment.measure(setting, word, f"search_{word}")[0]
+            seen[word] = segment.measure(setting, word, f"search_{word}", taps=False)[0]
         return seen[word]
 
     words = {}
@@ -130,8 +132,9 @@ def main():
     stimulus_lines, triggers, stop = stimulus(setting, words)
     # reltol 1e-3 halves the cost of the whole-pulser run; every row of this
     # bench is a count, a spread or an energy, which it moves far less than
-    # the carrier itself
-    vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=10e-9, uic=True,
+    # the carrier itself. A 10 ns step limit stopped the run at slow_hot with
+    # 'timestep too small' while the bias started up, so the limit is 2 ns.
+    vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=2e-9, uic=True,
                        options="method=gear reltol=1e-3")
     time = raw.vector(vectors, "time")
     vdd = setting.vdd

@@ -193,4 +193,7 @@ come from block benches at the typical corner unless a corner is named.
     back, so the edge path costs about twice the 20 pJ seen in one launch
     wave. The stacks went back to 12 um and 6 um per unit weight, which
     saves about 15 pJ, and the tap on e16, whose line drove only dummy
-    inputs, gave way to a 20 fF load estimate.
+    inputs, gave way to a 20 fF load estimate. The supply row is met at
+    59.3 pJ, but at slow_hot the weight-1 slice then shows only 2 of its 8
+    sub-pulses (a rise of 50 mV counts), where the doubled stacks showed 8
+    in every slice. Still open.
