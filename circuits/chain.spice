@@ -71,7 +71,7 @@ CWrchg_n   rchg_n_b  vss  150f
 CWshare    share_b  vss  150f
 CWshare_n  share_n_b  vss  150f
 
-* cores; odd reservoirs feed the pair cells
+* cores; odd reservoirs bias the taps
 XDF   din  dfo  vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b rdf core
 XU0   dfo  e0   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b res0 core
 XU1   e0   e1   vdd vss pu_n0_b pu_n1_b pu_n2_b pu_n3_b pu_n4_b pu_n5_b pu_n6_b pu_n7_b pu_n8_b pu_n9_b pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b pd8_b pd9_b rchg_n_b share_b share_n_b r0 core

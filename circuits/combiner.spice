@@ -49,7 +49,7 @@ XNB    mid   b     vss   vss   sg13_lv_nmos  w={wn}   l=0.13u  ng={ng}
 * mid-swing, so fall drops at the same point of either edge. The other side
 * restores the latch on the return wave.
 .subckt combiner_tap_even e r line vddc vss
-XNS    fall  e     vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1   $ 8 fF on the chain edge with XNG
+XNS    fall  e     vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1   $ with XNG about 20 fF of load on the chain edge
 XNG    rise  r     e     vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
 XPS    fall  rise  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1   $ weak, so the NMOS wins within a few ps
 XPR    rise  fall  vddc  vddc  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1

@@ -122,7 +122,7 @@ DR17   Carry margin lost at the bcs cap corner       medium       Trims on bits 
        (255/256 and 767/768 at 0.12 LSB at                        90.2 and 181 fF. Every carry reads 0.5 LSB or more    ``tune.step_min_mhz`` at the fast corners,
        fast_cold)                                                 at fast_cold except 3/4 at 0.494 LSB, whose missing   every carry printed
                                                                   weight is below one minimum MIM (open).
-DR18   The tune bench drops stalled words, its       high         Each segment run waits 8 ns, and a word whose         ``tune.direct_error_mhz``, 0.06 to 0.45 MHz
+DR18   The tune bench drops stalled words, its       high         Each segment run waits 12 ns, and a word whose        ``tune.direct_error_mhz``, 0.06 to 0.45 MHz
        tolerance swamps the 2 MHz check, and it                   carrier cannot be measured fails the bench. Direct    at the five corners; ``tune.cpu_min``, about
        takes 12 to 14 CPU minutes                                 runs at reltol 1e-5 at the largest step and three     5.5 to 6.1 per corner
                                                                   carries must agree within 2 MHz. V_res is taken at
@@ -134,8 +134,9 @@ DR19   The mismatch figure was not one unit's        medium       Chain segment 
        units                                                      U2, U4, U8, U10 and U12. U7 against U3 to U13 is      mismatch reads -0.04 % (U6) and +0.15 % (U7)
                                                                   printed.
 DR20   The burst bench cannot read a perfect burst   high         Sub-pulses are counted at each drive node at half     ``burst.burst_errors``; measurement tests,
-       (55.6 % spread from an ideal train)                        its own swing. A trigger is served when every slice   among them an ideal train that reads a
-                                                                  shows eight and the antenna at least six cycles       period spread under 0.1 %
+       (55.6 % spread from an ideal train)                        each sub-pulse's own swing, a rise of 50 mV or more.  among them an ideal train that reads a
+                                                                  A trigger is served when every slice shows eight      period spread under 0.1 % and a drifting
+                                                                  and the antenna at least six cycles                   node read at each edge's own middle
                                                                   above half its own peak and above 50 mV. Antenna
                                                                   crossings of 50 mV outside every burst count as
                                                                   errors.

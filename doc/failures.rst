@@ -197,3 +197,15 @@ come from block benches at the typical corner unless a corner is named.
     59.3 pJ, but at slow_hot the weight-1 slice then shows only 2 of its 8
     sub-pulses (a rise of 50 mV counts), where the doubled stacks showed 8
     in every slice. Still open.
+
+23. Segment benches, 8 ns window under the tap load
+    With the level-shifter taps the chain carries about 20 fF more on every
+    edge, and at slow_cold word 0 (V_res 0.53 V) e5 crossed only about
+    10 ns after fire. The span bench then failed its own check that every
+    unit switches within the window. Segment runs now wait 12 ns.
+
+24. Burst bench, timestep too small at slow_hot
+    The whole-pulser run at slow_hot stopped with 'timestep too small' on
+    vdd at 595 ns, while clk was held and the bias cell started up, with a
+    10 ns step limit and reltol 1e-3. The same deck ran through with a 2 ns
+    step limit, which the burst bench now uses.
