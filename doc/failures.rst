@@ -209,3 +209,10 @@ come from block benches at the typical corner unless a corner is named.
     vdd at 595 ns, while clk was held and the bias cell started up, with a
     10 ns step limit and reltol 1e-3. The same deck ran through with a 2 ns
     step limit, which the burst bench now uses.
+
+25. Burst bench, clock pause too short for the supply row
+    With the clock held for 0.5 us after wake-up the idle draw before the
+    first trigger was still 11.7 uW against 10.1 uW after 1 us, and the
+    supply energy of the 7.5 GHz period read 60.2 pJ against 59.3 pJ. The
+    pause is back at 1 us, so the energy period starts from the settled
+    idle state.
