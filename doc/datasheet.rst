@@ -25,8 +25,9 @@ standard cells times the divider phases around each trigger, and a
 constant-gm cell biases the amplifier's head and tail devices.
 
 All figures in this sheet come from schematic netlists with estimated wire
-loads. Each names the run that made it. The tuning, burst and standby
-tables are refreshed from the next sign-off run.
+loads. Each names the run that made it. The rows of the specification at
+all five corners are tabulated in the project README from the latest
+sign-off run.
 
 2. Pins
 =======
@@ -285,18 +286,19 @@ The MIM adds up to about 69,700 um2, within the block's budget.
 
 The table compares this build with the transmitter of A Fully Integrated
 Programmable 6.0–8.5-GHz UWB IR Transmitter Front-End for Energy-Harvesting
-Devices, section IV. The figures of this build come from the typical run of
-the slice block bench (section 8), whose supply energy covers the combiner
-and PA only.
+Devices, section IV. The figures of this build come from the sign-off run of
+2026-12-21 (commit 4d7b0dc) at typical, on the schematic. The supply energy
+is the whole pulser's over one 500 ns period at the 7.5 GHz word, refresh of
+the dividers, sequencer and bias included.
 
 ========================  ===================  ===============================
 Figure                    Published            This build
 ========================  ===================  ===============================
-Pulse energy              1.8 pJ               0.32 pJ
-Supply energy per pulse   63 pJ at 7.5 GHz     15.2 pJ combiner and 4.9 pJ PA
-                                               at 7.53 GHz
-Tuning resolution         28 MHz               next sign-off run
-Static power              380 nW               next sign-off run
+Pulse energy              1.8 pJ               0.18 pJ
+Supply energy per pulse   63 pJ at 7.5 GHz     60.2 pJ at 7.38 GHz
+Tuning resolution         28 MHz               14.7 MHz largest step
+Static power              380 nW               33 nW in standby (1.02 uW at
+                                               fast_hot)
 ========================  ===================  ===============================
 
 12. Open items
@@ -315,5 +317,5 @@ The following items are open in this build:
 * The high time at the drive nodes stays short of 50 % at typical and
   fast_cold. It follows t_f / (t_r + t_f) of the chain, and t_r/t_f of the
   unit is above 1 (section 4).
-* Standby power was above 1 uW at fast_hot on the previous build, where the
-  unit inverters, line drivers and sequencer leak on vdd.
+* Supply energy is 60.2 pJ per pulse at typical, just above the 60 pJ row.
+* Standby power is 1.02 uW at fast_hot, just above the 1 uW stretch row.

@@ -193,8 +193,9 @@ come from block benches at the typical corner unless a corner is named.
     back, so the edge path costs about twice the 20 pJ seen in one launch
     wave. The stacks went back to 12 um and 6 um per unit weight, which
     saves about 15 pJ, and the tap on e16, whose line drove only dummy
-    inputs, gave way to a 20 fF load estimate. The supply row is met at
-    59.3 pJ, but at slow_hot the weight-1 slice then shows only 2 of its 8
+    inputs, gave way to a 20 fF load estimate. The supply energy then read
+    59.3 pJ (60.2 pJ once the step limit was fixed, entry 25), and at
+    slow_hot the weight-1 slice shows only 2 of its 8
     sub-pulses (a rise of 50 mV counts), where the doubled stacks showed 8
     in every slice. Still open.
 
@@ -210,9 +211,11 @@ come from block benches at the typical corner unless a corner is named.
     10 ns step limit and reltol 1e-3. The same deck ran through with a 2 ns
     step limit, which the burst bench now uses.
 
-25. Burst bench, clock pause too short for the supply row
-    With the clock held for 0.5 us after wake-up the idle draw before the
-    first trigger was still 11.7 uW against 10.1 uW after 1 us, and the
-    supply energy of the 7.5 GHz period read 60.2 pJ against 59.3 pJ. The
-    pause is back at 1 us, so the energy period starts from the settled
-    idle state.
+25. Burst bench, supply energy under a coarse step limit
+    With a 10 ns step limit the whole-pulser run at typical read 59.3 pJ per
+    500 ns period. With the 2 ns limit that slow_hot needs (entry 24) the
+    same run reads 60.2 pJ, against 60 pJ. The idle draw before the first
+    trigger reads 11.7 uW against 10.1 uW, so the coarse step missed part of
+    the current at every clock edge. The row is open at 60.2 pJ. The levers
+    left are a C_R / C_tot of 0.42 (about 2.7 pJ of refresh) and tap line
+    drivers sized for the present gate buffers.

@@ -45,12 +45,34 @@ netlists with estimated wire loads and transistors throughout. The whole
 pulser serves all three triggers at typical. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure (typical / slow_hot / slow_cold / fast_hot / fast_cold) | Netlist | Run |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| function | 0 errors | 0 / 2 / 0 / 0 / 0 | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| tune_fmin | 6.5 GHz at most | 1.35 / 0.62 / 0.31 / 3.21 / 2.66 GHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| tune_fmax | 8.0 GHz at least | 12.62 / 8.85 / 9.25 / 15.74 / 17.05 GHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| fine_step | 28 MHz at most | 14.7 / 11.5 / 13.3 / 15.8 / 18.4 MHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| monotonic | 0 MHz at least | 3.61 / 2.06 / 1.58 / 5.25 / 5.39 MHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| period_var | 1 % at most | 2.90 / none / 8.51 / 3.70 / 2.51 % | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| unit_mismatch | 1.5 % sigma at most | 1.49 % (25 samples, typical) | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| pulse_energy | 1 pJ at least | 0.18 / none / 0.06 / 0.35 / 0.40 pJ | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| supply_energy | 60 pJ at most | 60.2 pJ (typical) | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| bias_startup | 2.0 us at most | 1.03 / 1.28 / 1.35 / 1.00 / 1.00 us | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| standby (stretch) | 1 uW at most | 0.033 / 0.016 / 0.004 / 1.015 / 0.119 uW | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
 
-The model, logic and flow rows have no bench yet. `signoff/pending` gives
-the reason for every open row, and doc/failures.rst records the attempts.
+At slow_hot the weight-1 slice shows 7 of its 8 sub-pulses in the 7.5 GHz
+burst, so that burst gives no period or energy figure there (none); the
+slice block bench reads 0.07 pJ at slow_hot with the 8.0 GHz word. The
+model, logic and flow rows have no bench yet. `signoff/pending` gives the
+reason for every open row, and the design failures in doc/ record the
+attempts.
 
-CPU_NOTE
+CI holds the whole run within 180 CPU minutes so that it also lands on a
+2-core machine. The sign-off run of commit 4d7b0dc took 150.9 CPU minutes
+(user and system) and 22 minutes on eight cores: burst 99, tune 31 and
+mismatch 13 (25 samples) minutes, and about 9 for standby, start-up, span,
+the build and the tests together. CI prints each bench's CPU minutes at
+every corner.
 
 ## Use
 
