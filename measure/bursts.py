@@ -57,8 +57,8 @@ def _counts(name, counts):
 
 def _excursions(times, values, start, stop, min_swing):
     """Alternating rises and falls of at least min_swing inside the window,
-    each as (first index, last index, low, high): a rise runs from a local
-    low to the next local high, a fall the other way."""
+    each as (kind, first index, last index): a rise runs from a local low to
+    the next local high, a fall the other way."""
     min_swing = _positive("min_swing", min_swing)
     times, values, inside = _window(times, values, start, stop)
     index = np.nonzero(inside)[0]
