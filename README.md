@@ -71,8 +71,10 @@ CI holds the whole run within 180 CPU minutes so that it also lands on a
 2-core machine. The sign-off run of commit 4d7b0dc took 150.9 CPU minutes
 (user and system) and 22 minutes on eight cores: burst 99, tune 31 and
 mismatch 13 (25 samples) minutes, and about 9 for standby, start-up, span,
-the build and the tests together. CI prints each bench's CPU minutes at
-every corner.
+the build and the tests together. A second clean-clone run with the same
+benches (commit f7c1bc1) took 177.2 CPU minutes in 27 minutes; the bench
+figures move by about 15 % with the load of the machine, so the margin to
+the budget is small. CI prints each bench's CPU minutes at every corner.
 
 ## Use
 
