@@ -6,8 +6,9 @@ PYTHON   ?= python3
 KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ      := build/seq
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all seq test burst slice blocks signoff clean
+.PHONY: all seq gds extract picture test burst slice blocks crossings signoff clean
 
 all: seq
 
@@ -20,6 +21,31 @@ $(SEQ)/sequencer.json: rtl/sequencer.sv flow/synth.tcl
 
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# drawn core
+gds: build/layout/core.gds
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, so every KLayout run gets a folder of its own.
+build/layout/core.gds: layout/core.py
+	mkdir -p build/layout/tmp-gds
+	TMPDIR=build/layout/tmp-gds $(KLAYOUT) layout/core.py
+
+# extracted core, its parallel MIM cells merged for the chain decks
+extract: build/extracted/core_reduced.spice
+
+build/extracted/core.spice: build/layout/core.gds circuits/core.spice
+	signoff extract signoff/core.toml core -D reduced=
+
+build/extracted/core_reduced.spice: build/extracted/core.spice layout/reduce.py
+	$(PYTHON) layout/reduce.py $< $@
+
+# picture of the drawn core for the datasheet
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/render.py
+	mkdir -p build/layout/tmp-picture
+	TMPDIR=build/layout/tmp-picture $(KLAYOUT) layout/render.py
 
 # unit tests of the measurement code
 test:
@@ -38,8 +64,12 @@ slice:
 blocks:
 	signoff sim benches/blocks/blocks.toml bias --corner slow_cold --out build/signoff/bias_slow_cold
 
+# shortest bench of every block at the crossing corners, three at a time
+crossings:
+	$(PYTHON) -m benches.crossings
+
 # every check
-signoff: seq
+signoff: seq extract
 	signoff run signoff/pulser.toml
 	signoff run signoff/core.toml
 

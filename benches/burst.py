@@ -134,8 +134,11 @@ def main():
     # bench is a count, a spread or an energy, which it moves far less than
     # the carrier itself. A 10 ns step limit stopped the run at slow_hot with
     # 'timestep too small' while the bias started up, so the limit is 2 ns.
+    # KLU took 29 % less CPU than the default solver on this deck, with the
+    # same timesteps and energies; it stays out of the decks that solve an
+    # operating point, where it reported singular matrices in gmin stepping.
     vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=2e-9, uic=True,
-                       options="method=gear reltol=1e-3")
+                       options="method=gear reltol=1e-3 klu")
     time = raw.vector(vectors, "time")
     vdd = setting.vdd
 

@@ -13,7 +13,7 @@ from . import deck, segment
 # Segment and timing
 # ---------------------------------------------------------------------------
 
-WORD           = 607              # 7.5 GHz at typical without mismatch
+WORD           = 482              # 7.5 GHz at typical without mismatch, extracted core
 UNITS          = 16               # U0 to U15; U14, U15 and the end dummy load U13
 CONTROL_PERIOD = 20e-9            # 50 MHz phases
 WAIT           = 1.2e-9           # fire to stop, just past the crossing of e13

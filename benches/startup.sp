@@ -17,8 +17,8 @@ Ren      en        bias_en   1k
 Vcell    vdd       vddcell   0
 Xbias    bias_en   vbn       vbp     vddcell  0  bias
 * stack gates low: every pull-up conducts, so the head sees its largest load
-Xpa      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+        vbn       vbp     pa_out    vdd   vdd  0  pa
+Xpa      vbn       vbp     pa_out    vdd   vdd  0
++        0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pa
 Rload    pa_out    0         50
 
 * ---------------------------------------------------------------------------
@@ -30,8 +30,8 @@ Renr     vddr      bias_enr  1k
 
 Vcellr   vddr      vddcellr  0
 Xbiasr   bias_enr  vbnr      vbpr    vddcellr 0  bias
-Xpar     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+        vbnr      vbpr    pa_outr   vddr  vddr  0  pa
+Xpar     vbnr      vbpr    pa_outr   vddr  vddr  0
++        0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pa
 Rloadr   pa_outr   0         50
 
 .tran 2n 8u 0 5n

@@ -53,20 +53,31 @@ XMG2   boost_n  bias_en  vdd      vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 XMG3   boost_n  window   stack    vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XMG4   stack    bias_en  vss      vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XMG5   boost    boost_n  vss      vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMG6   boost    boost_n  vdd      vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XMG6   boost    boost_n  vdd      vdd  sg13_lv_pmos  w=0.6u  l=0.26u  ng=1   $ off in standby, l = 0.26u leaks a seventh of 0.13u
 
 * kick window
 XMPK   kickwin  bias_en  vdd      vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 XMWK   kickwin  vbn      vss      vss  bias_nstack  w=0.15u ng=1
 XCK    kickwin  vdd      cap_cmim  w=10u  l=10u                    $ closes well before the boost window
 XMT1   kickoff  kickwin  vss      vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMT2   kickoff  kickwin  vdd      vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XMT2   kickoff  kickwin  vdd      vdd  sg13_lv_pmos  w=0.6u  l=0.26u  ng=1   $ off in standby
+
+* kick re-arm
+* The keeper passes a few tens of nA into sense, which the sense stack sinks
+* while vbn is up. When the cell collapses after its windows have closed,
+* sense rises and rearm_n pulls kickwin back to vdd, so the kick runs again
+* until vbn has recovered and XMWK empties kickwin.
+XMRS   sense    vbn      vss      vss  bias_nstack  w=0.15u ng=1
+XMRK   sense    vbn      vdd      vdd  sg13_lv_pmos  w=0.15u l=32u    ng=1   $ about 30 nA at fast corners while running, 60 nA at slow_cold collapsed
+XMRN   rearm_n  sense    vss      vss  sg13_lv_nmos  w=0.15u l=0.13u  ng=1
+XMRP   rearm_n  sense    vdd      vdd  sg13_lv_pmos  w=0.15u l=0.26u  ng=1   $ off in standby
+XMRA   kickwin  rearm_n  vdd      vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 
 * start-up
-XMK1   push     enb      vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMK1   push     enb      vdd      vdd  sg13_lv_pmos  w=0.3u  l=0.26u  ng=1   $ XMK2 sets the kick current; off in standby
 XMK2   vbn      kickoff  push     vdd  sg13_lv_pmos  w=0.3u  l=1u     ng=1   $ below the boosted cell current, so vbn is not overdriven
 XMS1   vbp      vbp      kick     vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1   $ conducts only while vbp is a threshold above vbn
-XMS2   kick     bias_en  vbn      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ blocks the diode in standby
+XMS2   kick     bias_en  vbn      vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ blocks the diode in standby; narrow, since it leaks into vbn there
 
 * power-down
 XMI1   enb      bias_en  vss      vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1

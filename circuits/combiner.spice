@@ -81,23 +81,26 @@ Cline  line  vss   20f
 * Gate buffers of one window stack gate
 * ---------------------------------------------------------------------------
 * Sized for a fan-out of 1.5 into a stack gate of weight k: NMOS gates of
-* 6u and PMOS gates of 12u per unit of k, which is the slice weight.
+* 6u and PMOS gates of 12u per unit of k, which is the slice weight. Each
+* device has two fingers per unit of k, so that the weight-1 buffers share
+* their drains like the wider ones. With a single finger their unshared drain
+* junction made the weight-1 gates about 16 ps late at slow_hot.
 .subckt combiner_nbuf line sel gate vddc vss k=1
-XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={k}
-XN     a     sel   gate  vddc  vss  combiner_nand  wn={2u*k}  wp={2u*k}  ng={k}
+XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={2*k}
+XN     a     sel   gate  vddc  vss  combiner_nand  wn={2u*k}  wp={2u*k}  ng={2*k}
 .ends combiner_nbuf
 
 .subckt combiner_pbuf line sel gate vddc vss k=1
-XI     line  a     vddc  vss   combiner_inv   wn={2u*k}  wp={3.2u*k}  ng={k}
-XN     a     sel   gate  vddc  vss  combiner_nand  wn={4u*k}  wp={4u*k}  ng={k}
+XI     line  a     vddc  vss   combiner_inv   wn={2u*k}  wp={3.2u*k}  ng={2*k}
+XN     a     sel   gate  vddc  vss  combiner_nand  wn={4u*k}  wp={4u*k}  ng={2*k}
 .ends combiner_pbuf
 
 * Disabled sub-pulse: the select of the pull-down window before it follows
 * the next odd line, so that window closes one step later and the drive node
 * is never left floating. With the sub-pulse enabled the select stays high.
 .subckt combiner_select line off sel vddc vss k=1
-XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={k}
-XN     a     off   sel   vddc  vss  combiner_nand  wn={1u*k}  wp={1u*k}  ng={k}
+XI     line  a     vddc  vss   combiner_inv   wn={1u*k}  wp={1.6u*k}  ng={2*k}
+XN     a     off   sel   vddc  vss  combiner_nand  wn={1u*k}  wp={1u*k}  ng={2*k}
 .ends combiner_select
 
 * ---------------------------------------------------------------------------
@@ -112,7 +115,7 @@ XN     a     off   sel   vddc  vss  combiner_nand  wn={1u*k}  wp={1u*k}  ng={k}
 + poff0 poff1 poff2 poff3 poff4 poff5 poff6 poff7
 + non0 non1 non2 non3 non4 non5 non6 non7
 + noff0 noff1 noff2 noff3 noff4 noff5 noff6 rest
-+ vddc vss k=1
++ vddc vss k=1 down=1
 
 * shape bits, inverted for the selects
 XV0    sh0   off0  vddc  vss   combiner_inv  wn=0.3u  wp=0.5u
@@ -144,15 +147,15 @@ XPOF5  l11   vddc  poff5 vddc  vss  combiner_pbuf  k={k}
 XPOF6  l13   vddc  poff6 vddc  vss  combiner_pbuf  k={k}
 XPOF7  l15   vddc  poff7 vddc  vss  combiner_pbuf  k={k}
 
-* pull-down turn-on
-XNON0  l1    vddc  non0  vddc  vss  combiner_nbuf  k={k}
-XNON1  l3    vddc  non1  vddc  vss  combiner_nbuf  k={k}
-XNON2  l5    vddc  non2  vddc  vss  combiner_nbuf  k={k}
-XNON3  l7    vddc  non3  vddc  vss  combiner_nbuf  k={k}
-XNON4  l9    vddc  non4  vddc  vss  combiner_nbuf  k={k}
-XNON5  l11   vddc  non5  vddc  vss  combiner_nbuf  k={k}
-XNON6  l13   vddc  non6  vddc  vss  combiner_nbuf  k={k}
-XNON7  l15   vddc  non7  vddc  vss  combiner_nbuf  k={k}
+* pull-down turn-on, scaled like the stacks
+XNON0  l1    vddc  non0  vddc  vss  combiner_nbuf  k={k*down}
+XNON1  l3    vddc  non1  vddc  vss  combiner_nbuf  k={k*down}
+XNON2  l5    vddc  non2  vddc  vss  combiner_nbuf  k={k*down}
+XNON3  l7    vddc  non3  vddc  vss  combiner_nbuf  k={k*down}
+XNON4  l9    vddc  non4  vddc  vss  combiner_nbuf  k={k*down}
+XNON5  l11   vddc  non5  vddc  vss  combiner_nbuf  k={k*down}
+XNON6  l13   vddc  non6  vddc  vss  combiner_nbuf  k={k*down}
+XNON7  l15   vddc  non7  vddc  vss  combiner_nbuf  k={k*down}
 
 * selects of the pull-down turn-off, one per sub-pulse
 XSEL0  l1    off0  sel0  vddc  vss  combiner_select  k={k}
@@ -164,15 +167,15 @@ XSEL5  l11   off5  sel5  vddc  vss  combiner_select  k={k}
 XSEL6  l13   off6  sel6  vddc  vss  combiner_select  k={k}
 XSEL7  l15   off7  sel7  vddc  vss  combiner_select  k={k}
 
-* rest device and pull-down turn-off
+* rest device, and pull-down turn-off scaled like the stacks
 XREST  l0    sel0  rest  vddc  vss  combiner_nbuf  k={k}
-XNOF0  l2    sel1  noff0 vddc  vss  combiner_nbuf  k={k}
-XNOF1  l4    sel2  noff1 vddc  vss  combiner_nbuf  k={k}
-XNOF2  l6    sel3  noff2 vddc  vss  combiner_nbuf  k={k}
-XNOF3  l8    sel4  noff3 vddc  vss  combiner_nbuf  k={k}
-XNOF4  l10   sel5  noff4 vddc  vss  combiner_nbuf  k={k}
-XNOF5  l12   sel6  noff5 vddc  vss  combiner_nbuf  k={k}
-XNOF6  l14   sel7  noff6 vddc  vss  combiner_nbuf  k={k}
+XNOF0  l2    sel1  noff0 vddc  vss  combiner_nbuf  k={k*down}
+XNOF1  l4    sel2  noff1 vddc  vss  combiner_nbuf  k={k*down}
+XNOF2  l6    sel3  noff2 vddc  vss  combiner_nbuf  k={k*down}
+XNOF3  l8    sel4  noff3 vddc  vss  combiner_nbuf  k={k*down}
+XNOF4  l10   sel5  noff4 vddc  vss  combiner_nbuf  k={k*down}
+XNOF5  l12   sel6  noff5 vddc  vss  combiner_nbuf  k={k*down}
+XNOF6  l14   sel7  noff6 vddc  vss  combiner_nbuf  k={k*down}
 
 * dummy inputs, the third on even lines
 XD0    l0    vddc  d0    vddc  vss  combiner_select  k={k}
@@ -226,14 +229,15 @@ XT14   e14   r7    l14   vddc  vss  combiner_tap_even
 XT15   e15   r7    l15   vddc  vss  combiner_tap_odd
 Ce16   e16   vss   20f                                                 $ tap load, so the end dummy switches like the units
 
-* slices, weights 1, 2 and 4; slice k takes bit k of every sub-pulse's level
+* slices, weights 1, 2 and 4; slice k takes bit k of every sub-pulse's level.
+* Slice 0 drives the doubled pull-down stacks of its PA slice.
 XB0    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 +      sh0 sh3 sh6 sh9 sh12 sh15 sh18 sh21
 +      pon0_0 pon0_1 pon0_2 pon0_3 pon0_4 pon0_5 pon0_6 pon0_7
 +      poff0_0 poff0_1 poff0_2 poff0_3 poff0_4 poff0_5 poff0_6 poff0_7
 +      non0_0 non0_1 non0_2 non0_3 non0_4 non0_5 non0_6 non0_7
 +      noff0_0 noff0_1 noff0_2 noff0_3 noff0_4 noff0_5 noff0_6 rest0
-+      vddc vss combiner_slice k=1
++      vddc vss combiner_slice k=1 down=2
 XB1    l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 +      sh1 sh4 sh7 sh10 sh13 sh16 sh19 sh22
 +      pon1_0 pon1_1 pon1_2 pon1_3 pon1_4 pon1_5 pon1_6 pon1_7

@@ -12,48 +12,37 @@ XMN     out  in    vss  vss  sg13_lv_nmos  w=16u   l=0.18u  ng=8    $ 2.9 um2 ga
 XMP     out  in    res  res  sg13_lv_pmos  w=32u   l=0.18u  ng=16   $ 2:1 for equal edges; well on res keeps vdd off the unit
 
 * reservoir
-XCR1    res  vss   cap_cmim  w=22u     l=22u                      $ C_R 2.39 pF in four MIMs, 0.52 of C_tot
-XCR2    res  vss   cap_cmim  w=22u     l=22u
-XCR3    res  vss   cap_cmim  w=22u     l=22u
-XCR4    res  vss   cap_cmim  w=11.5u   l=11.5u
+XCR1    res  vss   cap_cmim  w=21.61u  l=21.61u                   $ C_R 3.15 pF, 0.49 of the MIM on res and the divider
+XCR2    res  vss   cap_cmim  w=21.61u  l=21.61u
+XCR3    res  vss   cap_cmim  w=21.61u  l=21.61u
+XCR4    res  vss   cap_cmim  w=21.61u  l=21.61u
+XCR5    res  vss   cap_cmim  w=1.15u   l=1.15u  m=155             $ array cells around the fine columns, whose stripes then face divider nodes only
 XMR     res  rchg_n vdd vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1    $ C_R to 0.1 LSB in three 50 MHz cycles; drain adds 0.7 fF from vdd
-Cres    res  vss   10f                                             $ wire estimate, unit and switch landings
 
-* fine bits, one minimum MIM each
-XC0     n0   vss   cap_cmim  w=1.14u   l=1.14u  m=1
-XC1     n1   vss   cap_cmim  w=1.14u   l=1.14u  m=2
-XC2     n2   vss   cap_cmim  w=1.14u   l=1.14u  m=4
-XC3     n3   vss   cap_cmim  w=1.14u   l=1.14u  m=8
+* fine bits, one smallest square MIM each (1.30 um2 or more)
+XC0     n0   vss   cap_cmim  w=1.15u   l=1.15u  m=1
+XC1     n1   vss   cap_cmim  w=1.15u   l=1.15u  m=2
+XC2     n2   vss   cap_cmim  w=1.15u   l=1.15u  m=4
+XC3     n3   vss   cap_cmim  w=1.15u   l=1.15u  m=8
 
-* coarse bits, 4 by 4 blocks of fine cells
-XC4     n4   vss   cap_cmim  w=1.14u   l=1.14u  m=16
-XC5     n5   vss   cap_cmim  w=1.14u   l=1.14u  m=32
-XC6     n6   vss   cap_cmim  w=1.14u   l=1.14u  m=64
-XC7     n7   vss   cap_cmim  w=1.14u   l=1.14u  m=128
-XC8     n8   vss   cap_cmim  w=1.14u   l=1.14u  m=256
-XC9     n9   vss   cap_cmim  w=1.14u   l=1.14u  m=512
+* coarse bits, units of 16 fine cells
+XC4     n4   vss   cap_cmim  w=1.15u   l=1.15u  m=16
+XC5     n5   vss   cap_cmim  w=1.15u   l=1.15u  m=32
+XC6     n6   vss   cap_cmim  w=1.15u   l=1.15u  m=64
+XC7     n7   vss   cap_cmim  w=1.15u   l=1.15u  m=128
+XC8     n8   vss   cap_cmim  w=1.15u   l=1.15u  m=256
+XC9     n9   vss   cap_cmim  w=1.15u   l=1.15u  m=512
 
-* carry trims: each covers the fixed switch and landing charge of the bits
-* below it, so every carry steps forward
-XT3     n3   vss   cap_cmim  w=1.14u   l=1.14u                     $ 2.1 fF, carry 7/8 fell to 0 at fast_cold
-XT4     n4   vss   cap_cmim  w=1.72u   l=1.72u                     $ 4.7 fF
-XT5     n5   vss   cap_cmim  w=2.60u   l=2.60u                     $ 10.6 fF, every carry 0.5 LSB or more at bcs
-XT6     n6   vss   cap_cmim  w=3.78u   l=3.78u                     $ 22.0 fF
-XT7     n7   vss   cap_cmim  w=5.42u   l=5.42u                     $ 44.9 fF
-XT8     n8   vss   cap_cmim  w=7.70u   l=7.70u                     $ 90.2 fF
-XT9     n9   vss   cap_cmim  w=10.93u  l=10.93u                    $ 181 fF
-
-* node landings, 0.3 fF fixed plus 0.05 fF per fine cell
-Cn0     n0   vss   0.35f
-Cn1     n1   vss   0.4f
-Cn2     n2   vss   0.5f
-Cn3     n3   vss   0.7f
-Cn4     n4   vss   1.1f
-Cn5     n5   vss   1.9f
-Cn6     n6   vss   3.5f
-Cn7     n7   vss   6.7f
-Cn8     n8   vss   13.1f
-Cn9     n9   vss   25.9f
+* carry trims, each sized for a carry of about 0.57 LSB at fast_cold, where
+* the MIM shrinks by 0.9 and the node wiring and junctions do not
+XT2     n2   vss   cap_cmim  w=1.15u   l=1.15u                     $ smallest MIM, carry 3/4 short without it
+XT3     n3   vss   cap_cmim  w=1.31u   l=2.90u                     $ 6.04 fF, over two rows of its column
+XT4     n4   vss   cap_cmim  w=1.50u   l=6.04u                     $ 14.2 fF, over four rows of its column
+XT5     n5   vss   cap_cmim  w=4.365u  l=4.365u                    $ 29.3 fF
+XT6     n6   vss   cap_cmim  w=6.39u   l=6.39u                     $ 62.3 fF
+XT7     n7   vss   cap_cmim  w=9.205u  l=9.205u                    $ 129 fF
+XT8     n8   vss   cap_cmim  w=13.16u  l=13.16u                    $ 262 fF
+XT9     n9   vss   cap_cmim  w=18.515u l=18.515u                   $ 517 fF
 
 * plate switches, minimum up to bit 6
 XPU0    n0   pu_n0 vdd  vdd  sg13_lv_pmos  w=0.15u l=0.13u  ng=1

@@ -9,7 +9,8 @@ XCVDD   vss     vdd     vss  vss  sg13_hv_nmos  w=10u  l=2u     ng=1   m=3200   
 
 * vddc header drive
 XMPI    header  bias_en vdd  vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-XMNI    header  bias_en vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
+XMNI    header  bias_en mid  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1           $ stacked, since it holds off the full supply in standby
+XMNS    mid     bias_en vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 
 * vddc header
 * In standby vddc is left to settle where the header's leakage meets the

@@ -41,7 +41,7 @@ Xcomb    e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16
 
 * bias and window-stack PA
 Xbias    bias_en vbn vbp vdd vss bias
-Xpa
+Xpa      vbn vbp pa_out vddc vdd vss
 +        pon0_0 pon0_1 pon0_2 pon0_3 pon0_4 pon0_5 pon0_6 pon0_7
 +        poff0_0 poff0_1 poff0_2 poff0_3 poff0_4 poff0_5 poff0_6 poff0_7
 +        non0_0 non0_1 non0_2 non0_3 non0_4 non0_5 non0_6 non0_7
@@ -53,8 +53,7 @@ Xpa
 +        pon2_0 pon2_1 pon2_2 pon2_3 pon2_4 pon2_5 pon2_6 pon2_7
 +        poff2_0 poff2_1 poff2_2 poff2_3 poff2_4 poff2_5 poff2_6 poff2_7
 +        non2_0 non2_1 non2_2 non2_3 non2_4 non2_5 non2_6 non2_7
-+        noff2_0 noff2_1 noff2_2 noff2_3 noff2_4 noff2_5 noff2_6 rest2
-+        vbn vbp pa_out vddc vdd vss pa
++        noff2_0 noff2_1 noff2_2 noff2_3 noff2_4 noff2_5 noff2_6 rest2 pa
 
 * output network
 Xmatch   pa_out rfout vss matching

@@ -79,11 +79,20 @@ arrives while ready is low is ignored. Unused phase codes decode to IDLE.
 
 The en pin clears its synchroniser and a wake flop asynchronously, so en
 low puts the pulser in standby at once, without clk. In standby bias_en is
-low, which turns the bias cell off and opens the vddc header (section 7).
+low, which turns the bias cell off and opens the vddc header (section 8).
 Every divider then grounds its reservoir through its own plates (share and
 pull-downs on, pull-ups and recharge off), so no unit input is left
 floating. Waking takes three clk edges, after which the sequencer stays in
 IDLE for a full precharge before ready rises.
+
+The reset synchroniser, the en synchroniser with the wake flop, and the
+state machine with its phase flags each run on a kit clock gate
+(sg13g2_lgcp_1) that opens only while something they hold is about to
+change. In the settled IDLE only the trigger synchroniser sees every clk
+edge, which cut the sequencer's IDLE draw at typical from 11.6 uW to
+3.8 uW in a transient of its synthesised netlist. The 500 ns energy period
+of one pulse is busy for 14 of its 16 clk cycles, so the gates save only
+about 0.4 pJ per pulse at 2 MHz.
 
 4. Delay chain and tuning
 =========================
@@ -103,18 +112,20 @@ t_r/t_f is about 1.14 to 1.17 (Design failures, item 17). The launch wave
 runs e0 up, e1 down, e2 up and so on, and between bursts even edges rest
 low and odd edges rest high.
 
-Each core holds C_R of 2.39 pF and ten plate bits of minimum cap_cmim cells
-(1 to 512 cells), with carry trims on bits 3 to 9 that cover the fixed
-switch and landing charge of the bits below. After SHARE and ISOLATE the
-reservoir holds
+Each core holds C_R of 3.15 pF and ten plate bits of cap_cmim cells of
+1.15 um square (1 to 512 cells), with carry trims on bits 2 to 9 that
+cover the fixed switch and wiring charge of the bits below. After SHARE and
+ISOLATE the reservoir holds
 
     V_res = vdd (C_R + C_f D) / C_tot
 
 with C_f the charge of one LSB cell including its node, about 2.2 fF. The
-ratio C_R/C_tot is about 0.52, so V_res spans about 0.52 vdd to vdd over
-the word.
+MIM on the reservoir and the divider adds up to 6.39 pF per core, and the
+ratio C_R/C_tot is about 0.48, so V_res spans about 0.48 vdd to vdd over
+the word. The core is drawn (section 5), and every figure of the chain in
+this datasheet comes from its extracted netlist unless it says schematic.
 
-5. Edge path
+6. Edge path
 ============
 
 Every chain edge has its own level-shifter tap, so no edge passes a gate in
@@ -154,7 +165,7 @@ device for sub-pulse 0) close one step later, at step 2i+1 instead of 2i,
 so the drive node is driven low through the missing sub-pulse and does not
 float. With the bit set the select stays high.
 
-6. Power amplifier
+7. Power amplifier
 ==================
 
 The amplifier has three slices of weight 1, 2 and 4. Each slice drives its
@@ -186,7 +197,7 @@ and the pull-down stacks a lower rail, returned to vss through a tail NMOS.
 Both devices run in triode from the bias cell's vbp and vbn, and each inner
 rail carries 10 pF of MIM decoupling.
 
-7. Supply
+8. Supply
 =========
 
 The combiner runs from vddc, which comes from vdd through a PMOS header
@@ -205,7 +216,7 @@ vdd    270 pF       64,000
 vddc   320 pF       76,000
 =====  ===========  =========================
 
-8. Slice block bench
+9. Slice block bench
 ====================
 
 The slice block bench runs the chain, the taps, the gate buffers, the PA,
@@ -245,8 +256,8 @@ its period spread is that of the other two slices. Those two show all eight
 and rfout shows eight cycles. The combiner and PA energies cover the launch
 wave only; the return wave costs about as much again.
 
-9. Bias
-=======
+10. Bias
+========
 
 The constant-gm cell runs about 5 uA in each of two branches at typical
 from a kit rppd resistor. The start-up bench loads vbn and vbp with the PA
@@ -262,7 +273,7 @@ Settling (us)   1.03   1.35       1.28      1.00      1.00
 Bias (uA)       4.94   3.61       3.97      6.77      6.13
 ==============  =====  =========  ========  ========  =========
 
-10. Area of capacitors
+11. Area of capacitors
 ======================
 
 The MIM budget of the block is 75,000 um2, against the kit's recommended
@@ -281,7 +292,7 @@ bias cell windows                   1,000
 
 The MIM adds up to about 69,700 um2, within the block's budget.
 
-11. Comparison with the state of the art
+12. Comparison with the state of the art
 ========================================
 
 The table compares this build with the transmitter of A Fully Integrated
@@ -301,13 +312,13 @@ Static power              380 nW               33 nW in standby (1.02 uW at
                                                fast_hot)
 ========================  ===================  ===============================
 
-12. Open items
+13. Open items
 ==============
 
 The following items are open in this build:
 
 * The pulse energy is far below the 1 pJ that the specification requires,
-  at every corner of section 8.
+  at every corner of section 9.
 * The period spread at the drive nodes is above 1 %. The first sub-pulse
   period at a node is off the others while the node's mean climbs from its
   rest level.

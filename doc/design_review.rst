@@ -151,18 +151,23 @@ DR22   No operating point for the whole pulser at    high         The slice benc
                                                                   bench, start-up windows closed) with the sequencer
                                                                   in reset. A log that shows a transient operating
                                                                   point fails the run.
-DR23   Standby 2.7 uW at fast_hot                    stretch row  vddc comes from vdd through a PMOS header (50 um,     ``standby.power_uw`` at fast_hot, 2.81 uW on
-                                                                  l = 0.26 um, about 120 ohm at slow_hot) that opens    the previous pulser; open
-                                                                  in standby. The standby bench starts from zero with
-                                                                  uic, en and clk low.
+DR23   Standby 2.7 uW at fast_hot                    stretch row  vddc comes from vdd through a PMOS header (50 um, l   ``standby.power_uw`` at fast_hot, 2.07 uW
+                                                                  = 0.26 um, about 120 ohm at slow_hot) that opens in   with the PA head connected; open
+                                                                  standby. The standby bench starts from zero with
+                                                                  uic, en and clk low. The PA's supply pins come first
+                                                                  on its lines, because ngspice left the head device
+                                                                  floating when they followed the 96 gate pins.
 DR24   The sign-off run takes about 250 CPU          high         Every bench prints its own CPU minutes. CI prints a   ``cpu_min`` of every bench and CI's CPU
        minutes, past CI's limit on 2 cores                        table of them per bench and corner with the total     table
                                                                   against the 180 CPU-minute budget.
 DR25   Energy of the window switches breaks the      high         Supply energy is taken over the 500 ns period of the  ``burst.supply_energy_pj`` at typical;
        first budget                                               7.5 GHz trigger. No AOI22 sharing, since DR32         ``slice.full_combiner_energy_pj`` and
                                                                   dropped the window gates.                             ``slice.full_pa_energy_pj``
-DR26   The bias start-up does not re-arm, so a       medium       Not yet built.                                        Restart figure of the bias block bench, not
-       collapse recovers in 19 us at slow_cold                                                                          yet built (listed as pending)
+DR26   The bias start-up does not re-arm, so a       medium       A keeper senses vbn on a stack of its own. When the   ``bias.restart_us`` of the bias block bench
+       collapse recovers in 19 us at slow_cold                    cell collapses after start-up, it pulls the kick      (``make blocks``): 0.80 us at slow_cold
+                                                                  window back up through an inverter and a PMOS, so
+                                                                  the kick runs again. It draws 28 nA at the fast
+                                                                  corners while the cell runs.
 =====  ============================================  ===========  ====================================================  ============================================
 
 3. Review of the revised edge path

@@ -219,3 +219,98 @@ come from block benches at the typical corner unless a corner is named.
     the current at every clock edge. The row is open at 60.2 pJ. The levers
     left are a C_R / C_tot of 0.42 (about 2.7 pJ of refresh) and tap line
     drivers sized for the present gate buffers.
+
+26. Sequencer, clock power in the energy period
+    Each of the 19 flops draws about 0.6 uW at 32 MHz with its data held,
+    so the sequencer alone took 11.6 uW in IDLE at typical, which is most
+    of the idle draw. Clock gates on the reset path, the wake path and the
+    state machine cut the sequencer's IDLE draw to 3.8 uW in a transient
+    of the synthesised netlist alone. The 500 ns energy period is busy for
+    14 of its 16 clk cycles, however, so the burst bench at typical moved
+    only from 60.2 to 59.8 pJ (first supply-energy attempt).
+
+27. Standby and start-up benches, PA head left floating
+    ngspice renames a node called vdd that stands 100th or later on an X
+    line into a separate node {vdd} when the deck defines a parameter vdd.
+    The PA's supply pins came after its 96 gate pins, so the standby and
+    start-up benches never simulated the head device, and standby read
+    1.02 uW at fast_hot where the connected head leaks 0.74 uA more
+    (2.07 uW). The PA's supply pins now come first on every line.
+
+28. Bias, first start-up keeper
+    A PMOS from vbp into the kick window, gated by vbn, was meant to re-arm
+    the kick after a collapse. The collapsed cell rests at about 0.3 V
+    between vbp and vbn, below that device's threshold with body effect,
+    so it never fired at slow_cold. A keeper acting on the kick window
+    itself would need more than 100 nA to move its 0.15 pF within 1 us, and
+    would draw that while the cell runs. The keeper now senses vbn on a
+    small node of its own and pulls the kick window up through an inverter
+    and a PMOS, for 28 nA at the fast corners.
+
+29. Combiner, weight-1 gate buffers late at slow_hot
+    The weight-1 gate buffers were drawn with one finger, so none of their
+    drains was shared, and their stack gates switched 14 to 20 ps after
+    those of the weight-4 slice at slow_hot, against a half period of
+    62.5 ps. The slice block bench showed 2, 8 and 8 sub-pulses there.
+    Every gate buffer now has two fingers per unit of weight. The full word
+    then gave 8, 8 and 8, but the shaped word still gave 6 sub-pulses in
+    the weight-1 slice, whose falls at sub-pulses 0 and 6 were 41 and 49 mV.
+
+30. PA, weight-1 pull-down too weak on its own
+    With the shaped word the weight-1 slice runs alone at sub-pulse 0, so
+    its drive node works into the MIMs of the resting slices, and its
+    pull-down stack removed only about a third of each rise. The weight-1
+    slice now has the pull-down stacks of the weight-2 slice, with gate
+    buffers to match. At slow_hot the slice block bench gives 8, 8 and 8
+    sub-pulses with the full word and 8, 4 and 4 with the shaped word, with
+    falls of 57 mV or more, also at the words for 7.4 and 6.4 GHz. The edge
+    path at typical reads 11.56 pJ against 11.53 pJ before.
+
+31. Core layout, minimum MIM area
+    The fine cell of 1.14 um by 1.14 um has 1.2996 um2, under the kit's
+    minimum MIM area of 1.30 um2. Every fine cell is now 1.15 um square.
+    The PCell also draws the TopMetal1 plate of a small MIM 1.26 um wide,
+    under the 1.64 um minimum, so the layout draws TopMetal1 over every
+    cell itself.
+
+32. Core layout, fixed capacitance on the divider nodes
+    The extraction put 1.6 to 3.5 fF from each of the nodes n0 to n3 to
+    vss, vdd and the gate lines, where the plan allows 0.3 fF: about
+    0.45 fF of column exit, 0.9 fF of switch wiring and the TopMetal1 plate
+    over each cell. Every bit weight must exceed the bits below it, so
+    the carry trims grew from 0.35 to 1.13 pF, C_R had to grow to keep
+    C_R/C_tot near 0.48 (at 0.40 the chain stalled at word 0 at both slow
+    corners), and the MIM on res and the divider came to 6.61 pF per core.
+    The burst bench at typical then read 70.9 pJ per pulse. Shorter
+    stripes and trims placed on the column edges took 0.1 fF off each
+    fine node and brought the trims to 1.02 pF and the MIM to 6.39 pF per
+    core (second supply-energy attempt). The rest of the fixed charge sits
+    in the Metal2 node lines and the drain pads, which only a new fine
+    switch arrangement can remove.
+
+33. Extracted core, one device per MIM cell and per finger
+    Magic gives every MIM cell of the divider its own cap_cmim, about
+    1,250 a core, each with an inner node and a series resistor in the
+    kit's model, and every finger of a transistor its own instance. Chain
+    segments of extracted cores ran three to five times slower than the
+    schematic. layout/reduce.py merges the cells of one node pair into one
+    device of the same area and perimeter, and the fingers of one device
+    into one instance with their count in ng, as the schematic draws them.
+    Finger by finger, the kit's model treats each finger as a lone device,
+    and a segment at slow_hot ran 18 % slower than with the joined device.
+
+34. Tune bench, composed step at 383/384 at slow_cold
+    On the drawn core the composed tuning curve stepped -16.1 MHz at
+    383/384 at slow_cold, while direct segment runs at reltol 1e-5 gave
+    +14.2 MHz there. The divider model built word 383 from the sum of
+    seven single-bit weights, whose small errors added up to about one
+    LSB. Each block of the word now takes its lower part from the measured
+    word below it (383 from 127), and the composed step reads 2.4 MHz or
+    more over the whole word at slow_cold.
+
+35. Sign-off faults, KLayout runs side by side
+    Two planted faults rebuilt the layout at the same time, and one build
+    stopped because the kit's PCell library writes its preprocessed
+    modules under fixed names in the temporary folder and removes them
+    afterwards. Every KLayout run of the Makefile now has a temporary
+    folder of its own.

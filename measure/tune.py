@@ -29,8 +29,11 @@ def vres_of_every_word(measured, bits=10):
     Each half (top bit off, top bit on) takes its base and its weights from the
     words with one bit set above that base; bits not measured in the upper half
     take the lower half's weights, scaled as its lowest measured bit. What the
-    weights miss at the other measured words is interpolated along the word,
-    so every measured word is met exactly.
+    weights miss is rebuilt block by block: a code p + x below 2p takes the
+    miss at p and at x, corrected linearly to meet the miss at 2p - 1, so
+    383 leans on the measured 127 rather than on the sum of seven single-bit
+    weights and their errors. Where p or 2p - 1 was not measured, the miss
+    is interpolated along the word. Every measured word is met exactly.
     """
     words = 1 << bits
     top = words >> 1
@@ -53,8 +56,24 @@ def vres_of_every_word(measured, bits=10):
         model = measured[base] + bit @ weight
         known = sorted(w - base for w in measured if base <= w < base + top)
         residual = [measured[base + w] - model[w] for w in known]
-        result[base:base + top] = model + np.interp(code, known, residual)
+        result[base:base + top] = model + _misses(top, dict(zip(known, residual)))
     return result
+
+
+def _misses(top, known):
+    """Miss of the weight model at every code below top, from the misses at the known codes."""
+    words = sorted(known)
+    miss = np.interp(np.arange(top), words, [known[w] for w in words])
+    for code in range(2, top):
+        if code in known:
+            miss[code] = known[code]
+            continue
+        block = 1 << (code.bit_length() - 1)
+        if block in known and 2 * block - 1 in known:
+            low = code - block
+            closing = known[2 * block - 1] - known[block] - miss[block - 1]
+            miss[code] = known[block] + miss[low] + low / (block - 1) * closing
+    return miss
 
 
 def pchip(x, y, at):

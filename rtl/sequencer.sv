@@ -33,11 +33,25 @@ module sequencer (
         RELEASE = 3'd5
     } phase_t;
 
+    // clock gates
+    // A flop clocked at 32 MHz draws about 0.6 uW with its data held, so the
+    // reset path, the wake path and the state machine run on gated clocks
+    // that open only while something they hold is about to change. In the
+    // settled IDLE only the trigger synchroniser sees every clk edge.
+    logic reset_clk, wake_clk, state_clk;
+    logic reset_enable, wake_enable, state_enable;
+
+    sg13g2_lgcp_1 reset_gate (.GCLK(reset_clk), .CLK(clk), .GATE(reset_enable));
+    sg13g2_lgcp_1 wake_gate  (.GCLK(wake_clk),  .CLK(clk), .GATE(wake_enable));
+    sg13g2_lgcp_1 state_gate (.GCLK(state_clk), .CLK(clk), .GATE(state_enable));
+
     // reset synchroniser
     logic [1:0] rst_sync;
     logic       rst_i_n;
 
-    always_ff @(posedge clk or negedge rst_n)
+    assign reset_enable = ~rst_i_n;
+
+    always_ff @(posedge reset_clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
 
@@ -50,13 +64,14 @@ module sequencer (
     logic [1:0] en_sync;
     logic       awake;
 
-    assign en_clear_n = en & rst_i_n;
+    assign en_clear_n  = en & rst_i_n;
+    assign wake_enable = ~awake;
 
-    always_ff @(posedge clk or negedge en_clear_n)
+    always_ff @(posedge wake_clk or negedge en_clear_n)
         if (!en_clear_n) en_sync <= 2'b00;
         else             en_sync <= {en_sync[0], 1'b1};
 
-    always_ff @(posedge clk or negedge en_clear_n)
+    always_ff @(posedge wake_clk or negedge en_clear_n)
         if (!en_clear_n) awake <= 1'b0;
         else             awake <= en_sync[1];
 
@@ -122,7 +137,7 @@ module sequencer (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_i_n)
+    always_ff @(posedge state_clk or negedge rst_i_n)
         if (!rst_i_n) begin
             phase <= IDLE;
             count <= 3'd0;
@@ -136,7 +151,7 @@ module sequencer (
     // decoding glitch reaches an isolated reservoir.
     logic idle_q, share_q, fire_q, ready_q;
 
-    always_ff @(posedge clk or negedge rst_i_n)
+    always_ff @(posedge state_clk or negedge rst_i_n)
         if (!rst_i_n) begin
             idle_q  <= 1'b0;
             share_q <= 1'b0;
@@ -148,6 +163,15 @@ module sequencer (
             fire_q  <= (phase_next == FIRE);
             ready_q <= (phase_next == IDLE) && (count_next == HOLDOFF) && awake;
         end
+
+    // settled IDLE, awake or asleep
+    // Nothing above changes there without a trigger edge or a change of
+    // awake, so the state gate closes.
+    logic settled;
+
+    assign settled = (phase == IDLE) && idle_q && !share_q && !fire_q && !trig_edge
+                     && (count == (awake ? HOLDOFF : 3'd0)) && (ready_q == awake);
+    assign state_enable = ~settled;
 
     // outputs
     // Standby grounds every reservoir through its plates: share and the

@@ -85,6 +85,18 @@ def test_every_word_is_rebuilt_from_the_measured_words():
     assert rebuilt[1] - rebuilt[0] == pytest.approx(lsb)
 
 
+def test_carry_inside_a_block_leans_on_the_measured_lower_word():
+    lsb = 0.7e-3
+    truth = _weighted(0.6, lsb * 2.0 ** np.arange(9), lsb * 2.0 ** np.arange(9))
+    measured = {w: truth[w] for w in tune.divider_words()}
+    for j in range(7):
+        measured[1 << j] += 0.15 * lsb                  # single-bit errors add up to 1.05 LSB in 127
+    rebuilt = tune.vres_of_every_word(measured)
+    assert rebuilt[384] - rebuilt[383] == pytest.approx(truth[384] - truth[383], abs=0.05 * lsb)
+    assert rebuilt[383] == pytest.approx(truth[383], abs=0.05 * lsb)
+    assert rebuilt[127] == pytest.approx(truth[127])
+
+
 def test_a_measured_word_is_met_exactly():
     truth = _weighted(0.6, 0.7e-3 * 2.0 ** np.arange(9), 0.7e-3 * 2.0 ** np.arange(9))
     measured = {w: truth[w] for w in tune.divider_words()}

@@ -1,4 +1,4 @@
-bias cell operating point, zero-state start, standby leakage and decoupling
+bias cell operating point, zero-state start, restart after collapse, standby leakage and decoupling
 
 * ---------------------------------------------------------------------------
 * bias.sp   bias and decap block characterisation
@@ -38,9 +38,25 @@ Cno      vbno      0         1.5p
 Cpo      vbpo      vddo      1.5p
 
 * ---------------------------------------------------------------------------
-* Zero state, start-up diode alone
+* Collapse after settling
 * ---------------------------------------------------------------------------
-* Both windows start expired, so only the start-up diode can leave the zero state.
+* The pull-down holds vbn at vss from 10 us to 10.5 us, long after both
+* windows have closed, so only the re-armed kick and the start-up diode can
+* bring the cell back.
+Vsupk    supk      0         {vdd}
+Rfeedk   supk      vddk      10
+Renk     vddk      bias_enk  1k
+Xcol     bias_enk  vbnk      vbpk    vddk   0  bias
+Cnk      vbnk      0         1.5p
+Cpk      vbpk      vddk      1.5p
+Vpull    pull      0         pwl(0 0 10u 0 10.001u {vdd} 10.5u {vdd} 10.501u 0)
+XMpull   vbnk      pull      0       0      sg13_lv_nmos  w=2u  l=0.13u  ng=1
+
+* ---------------------------------------------------------------------------
+* Zero state
+* ---------------------------------------------------------------------------
+* Both windows start expired and the keeper starts in its running state, so
+* the cell leaves the zero state only through the keeper and the start-up diode.
 Vsupz    supz      0         {vdd}
 Rfeedz   supz      vddz      10
 Renz     vddz      bias_enz  1k
@@ -50,6 +66,7 @@ Cpz      vbpz      vddz      1.5p
 .ic v(vddz)={vdd} v(bias_enz)={vdd} v(vbnz)=0 v(vbpz)={vdd}
 .ic v(xzero.window)=0 v(xzero.kickwin)=0 v(xzero.latch)=0 v(xzero.enb)=0
 .ic v(xzero.boost_n)={vdd} v(xzero.boost)=0 v(xzero.kickoff)={vdd}
+.ic v(xzero.sense)=0 v(xzero.rearm_n)={vdd}
 
 * ---------------------------------------------------------------------------
 * Decoupling
@@ -96,6 +113,7 @@ meas tran ileak   avg isupc               from=5u    to=6u
 meas tran iramp   avg isupc               from=6.5u  to=7u
 meas tran vdrop   avg rdrop               from=5u    to=6u
 meas tran lagavg  avg lag                 from=6.5u  to=7u
+meas tran vbnk_v  avg v(vbnk)             from=9u    to=10u
 
 let ibias_ua        = irun/2*1e6
 let ibias_droop_ua  = idroop/2*1e6
@@ -107,6 +125,8 @@ let vbn_off_mv      = vbnoff*1e3
 let vbp_off_mv      = (vddoff - vbpoff)*1e3
 let outside         = abs(isupz - izero) gt 0.05*izero
 let zero_start_us   = vecmax(time*outside)*1e6
+let astray          = (abs(v(vbnk) - vbnk_v) gt 0.01*vbnk_v) * (time gt 10.5u)
+let restart_us      = (vecmax(time*astray) - 10.5u)*1e6
 let decap_leak_na   = ileak*1e9
 let rvddc_ohm       = vdrop/1m
 let cvddc_pf        = lagavg/(rvddc_ohm*0.02e6)*1e12
@@ -121,6 +141,7 @@ echo off_leak_na = $&off_leak_na
 echo vbn_off_mv = $&vbn_off_mv
 echo vbp_off_mv = $&vbp_off_mv
 echo zero_start_us = $&zero_start_us
+echo restart_us = $&restart_us
 echo decap_leak_na = $&decap_leak_na
 echo rvddc_ohm = $&rvddc_ohm
 echo cvdd_pf = $&cvdd_pf

@@ -71,7 +71,7 @@ def body(setting, word, levels):
     steps = " ".join(ALL_GATES)
     lines += [f"Xchain fire {e} {r} vdd 0 " + " ".join(deck.CONTROL) + " chain",
               f"Xcomb {e} {r} {shape} {steps} vddc_comb 0 combiner",
-              f"Xpa {steps} vbn vbp pa_out vddc vdd_pa 0 pa",
+              f"Xpa vbn vbp pa_out vddc vdd_pa 0 {steps} pa",
               "Xmatch pa_out rfout 0 matching",
               "Xpad rfout bondpad",
               "Cpad rfout 0 60f",
@@ -159,9 +159,11 @@ def one_run(setting, word, levels, name):
         for low, high in worst_high:
             if low < HIGH_LIMITS[0] or high > HIGH_LIMITS[1]:
                 problems.append(f"{label}: high time {100 * low:.1f} to {100 * high:.1f} %")
-        if all(len(found) >= 2 for found in instants):
+        if all(len(found) >= 3 for found in instants):
             spread, _ = bursts.worst_spread(instants)
             deck.figure("period_var_pct", spread)
+        else:
+            problems.append(f"{label}: too few sub-pulses in a slice for a period spread")
     return problems
 
 
