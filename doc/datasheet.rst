@@ -125,6 +125,48 @@ ratio C_R/C_tot is about 0.48, so V_res spans about 0.48 vdd to vdd over
 the word. The core is drawn (section 5), and every figure of the chain in
 this datasheet comes from its extracted netlist unless it says schematic.
 
+5. Drawn core
+=============
+
+The core is drawn by layout/core.py from the kit's PCells and plain
+shapes, and the figure shows it (``make picture``). The divider is an
+array of MIM columns under TopMetal1 stripes. A coarse column holds two
+coarse units (32 fine cells) of one bit, and the coarse columns mirror
+about the bit 5 column, so the coarse bits share one centroid. Bit 4 and
+the fine bits take short columns at the right edge, topped up with cells
+on res that belong to the reservoir, and dummies on vss close the array on
+the left and at the top. Each bit's switches sit under one of its own
+columns, and res runs to the four reservoir MIMs and the unit on the right.
+
+.. image:: core_layout.png
+   :width: 100%
+
+signoff/core.toml checks the drawing with the kit's KLayout rules, Magic
+and Netgen, and runs the span bench on the extracted core at every corner.
+Magic gives every MIM cell and every transistor finger its own device, so
+layout/reduce.py merges the cells of one node pair into one device of the
+same area and perimeter, and the fingers of one transistor into one
+instance with their count in ng (Design failures, item 33). signoff checks
+that the merged netlist still matches the schematic and holds Magic's
+capacitance, and every configuration simulates it. The table gives the
+figures of the drawing.
+
+==================================  ===============
+Figure                              Value
+==================================  ===============
+Area                                16,018 um2
+DRC violations (kit deck)           0
+LVS                                 66 devices and 28 ports match
+Extracted wiring capacitance        518.5 fF
+MIM on res and the divider          6.39 pF
+Carry trims, bits 2 to 9            1.02 pF
+==================================  ===============
+
+The fixed wiring and switch charge on each divider node came to 1.5 to
+3.1 fF on the fine nodes, several times the 0.3 fF that the divider was
+planned with, so the carry trims and C_R are about three and 1.3 times
+their schematic values (Design failures, item 32).
+
 6. Edge path
 ============
 
@@ -260,17 +302,28 @@ wave only; the return wave costs about as much again.
 ========
 
 The constant-gm cell runs about 5 uA in each of two branches at typical
-from a kit rppd resistor. The start-up bench loads vbn and vbp with the PA
-and times the bias current into a 5 % band after bias_en rises and after a
-1 us supply ramp. The table gives the larger of the two settling times and
-the settled current from the sign-off run of 2026-12-20. The bias cell has
-not changed since that run.
+from a kit rppd resistor. A kick window and a boost window start it at
+bias_en. A keeper senses vbn on a small stack of its own and, when the
+cell collapses after its windows have closed, pulls the kick window back
+up through an inverter and a PMOS, so the kick runs again. The keeper
+draws 28 nA at the fast corners while the cell runs and about 1 nA in
+standby.
+
+The start-up bench loads vbn and vbp with the PA and times the bias
+current into a 5 % band after bias_en rises and after a 1 us supply ramp.
+The bias block bench (``make blocks``) holds vbn of a settled cell at vss
+for 0.5 us and times its return to within 1 % of the settled vbn. The
+table gives the larger of the two start-up times and the settled current
+from the sign-off run named in the README, and the restart times from the
+bias block bench on the committed bias cell
+(``signoff sim benches/blocks/blocks.toml bias --corner CORNER``).
 
 ==============  =====  =========  ========  ========  =========
 Figure          typ    slow_cold  slow_hot  fast_hot  fast_cold
 ==============  =====  =========  ========  ========  =========
-Settling (us)   1.03   1.35       1.28      1.00      1.00
-Bias (uA)       4.94   3.61       3.97      6.77      6.13
+Settling (us)   STARTUP_ROW
+Bias (uA)       IBIAS_ROW
+Restart (us)    0.58   0.80       0.87      0.32      0.24
 ==============  =====  =========  ========  ========  =========
 
 11. Area of capacitors
@@ -283,14 +336,17 @@ the schematic.
 ==================================  =========
 Item                                MIM (um2)
 ==================================  =========
-divider and C_R, 17 cores           53,500
+divider and C_R, 17 cores           69,700
 PA coupling MIMs                    700
 PA inner rails, 20 pF               13,300
 matching network                    1,200
 bias cell windows                   1,000
 ==================================  =========
 
-The MIM adds up to about 69,700 um2, within the block's budget.
+The MIM adds up to about 85,900 um2, over the block's budget of 75,000 um2
+and within the kit's recommendation. The drawn core needs 4,100 um2 of MIM
+where the plan allowed about 3,300 um2, because of its larger carry trims
+and C_R (section 5).
 
 12. Comparison with the state of the art
 ========================================

@@ -30,9 +30,11 @@ DR1    Switches scaled with bit weight put 153 um    high         Switches sized
        of line energy, 0.6 fF per fine cell, vdd                  recharge device on the reservoir.                     sizes and reasons in the core netlist
        coupling into the reservoirs and microwatts
        of leakage
-DR2    Node parasitics do not scale with bit         high         Carry trims on bits 3 to 9 (2.1 to 181 fF), each      ``tune.carry_min_lsb``,
-       weight, so carries step backwards                          covering the fixed charge of the bits below. Landing  ``tune.step_min_mhz`` and every carry
-                                                                  estimates per node in the schematic.                  printed by the tune bench
+DR2    Node parasitics do not scale with bit         high         Carry trims on bits 2 to 9 (2.2 to 517 fF on the      ``tune.carry_min_lsb``,
+       weight, so carries step backwards                          drawn core), each covering the fixed charge of the    ``tune.step_min_mhz`` and every carry
+                                                                  bits below, sized from the carries of the extracted   printed by the tune bench, on the extracted
+                                                                  core. The fine nodes carry 1.5 to 3.1 fF of fixed     core
+                                                                  charge in the drawing.
 DR3    Pair cell at the fast corners: V_res near     high         No pair cell. The 6.5 GHz word leaves V_res at        ``burst.burst_errors`` with three words at
        the lv threshold, full-swing node against a                0.77 V (fast_hot) and 0.79 V (fast_cold), and the     every corner, which also counts antenna
        full pull-up                                               chain edges reach only the NMOS of the level-shifter  activity outside every burst; slice bench at
@@ -118,10 +120,9 @@ DR16   A 40 ns SHARE does not settle at slow_cold,   high         SHARE of 6 clk
        and carry 127/128 steps back by 0.59 mV                    15 cycles apart, and trigger to fire takes 11 to      ``tune.direct_error_mhz`` at slow_cold, the
                                                                   12 cycles.                                            divider and segment runs with 50 MHz phases
                                                                                                                         (20 ns) and SHARE of 6 cycles
-DR17   Carry margin lost at the bcs cap corner       medium       Trims on bits 5 to 9 raised to 10.6, 22.0, 44.9,      ``tune.carry_min_lsb`` and
-       (255/256 and 767/768 at 0.12 LSB at                        90.2 and 181 fF. Every carry reads 0.5 LSB or more    ``tune.step_min_mhz`` at the fast corners,
-       fast_cold)                                                 at fast_cold except 3/4 at 0.494 LSB, whose missing   every carry printed
-                                                                  weight is below one minimum MIM (open).
+DR17   Carry margin lost at the bcs cap corner       medium       Trims set from the extracted core at fast_cold,       ``tune.carry_min_lsb`` and
+       (255/256 and 767/768 at 0.12 LSB at                        where every carry reads 0.57 LSB or more.             ``tune.step_min_mhz`` at the fast corners,
+       fast_cold)                                                                                                       every carry printed
 DR18   The tune bench drops stalled words, its       high         Each segment run waits 12 ns, and a word whose        ``tune.direct_error_mhz``, 0.06 to 0.45 MHz
        tolerance swamps the 2 MHz check, and it                   carrier cannot be measured fails the bench. Direct    at the five corners; ``tune.cpu_min``, about
        takes 12 to 14 CPU minutes                                 runs at reltol 1e-5 at the largest step and three     5.5 to 6.1 per corner

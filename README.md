@@ -79,7 +79,8 @@ the budget is small. CI prints each bench's CPU minutes at every corner.
 ## Use
 
 The project needs the `signoff` command, ngspice 45, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, GNU make and the IHP SG13G2
+`read_slang`, KLayout, Magic and Netgen (for `signoff`'s DRC, LVS and
+extraction), Python 3 with NumPy and pytest, GNU make and the IHP SG13G2
 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -93,20 +94,28 @@ Pass the tests of the measurement code:
 
     make test
 
+`make gds` draws the core (build/layout/core.gds) and `make extract` writes
+its extraction with the merged MIM cells and fingers that both
+configurations simulate (build/extracted/core_reduced.spice); neither file
+is committed. `make picture` renews doc/core_layout.png from the GDS.
+
 `make slice` runs the edge-path block bench at slow_hot (8.0 GHz word) and
 fast_cold (6.5 GHz word), and `make blocks` the bias and decoupling bench.
-`make signoff` runs every bench of both configurations at every corner, as
-CI does (`.ci/run`), which prints the CPU minutes of each bench.
+`make crossings` runs the shortest bench of every block at the four
+crossing corners and rewrites doc/crossings.rst. `make signoff` runs every
+bench of both configurations at every corner, as CI does (`.ci/run`), which
+prints the CPU minutes of each bench.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: core, chain, combiner, pa, matching, bias, decap, pulser |
+| layout/ | the drawing script of the core, its picture and the merging of its extraction |
 | rtl/ | the sequencer in SystemVerilog |
 | flow/ | synthesis of the sequencer to kit cells and its SPICE netlist writer |
 | benches/ | sign-off benches (plain decks and command benches) and block benches |
 | measure/ | measurement code: crossings, periods, bursts, energy, word search, tuning curve |
-| tests/ | pytest tests of the measurement code |
+| tests/ | pytest tests of the measurement code and the netlist merging, and the planted faults (tests/faults) |
 | signoff/ | configuration, the locked limits and the list of open items |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, crossing corners, layout picture |
