@@ -137,8 +137,11 @@ def main():
     # KLU took 29 % less CPU than the default solver on this deck, with the
     # same timesteps and energies; it stays out of the decks that solve an
     # operating point, where it reported singular matrices in gmin stepping.
+    # With the extracted cores the run stopped with 'timestep too small' on
+    # vdd at the first precharge at slow_cold; 1 Tohm from every node to
+    # ground, 1 pA per volt, carried it through.
     vectors = deck.run(setting, "pulser", lines + stimulus_lines, SAVES, stop, tstep="1n", tmax=2e-9, uic=True,
-                       options="method=gear reltol=1e-3 klu")
+                       options="method=gear reltol=1e-3 klu rshunt=1e12")
     time = raw.vector(vectors, "time")
     vdd = setting.vdd
 

@@ -27,16 +27,16 @@ typical_bcs    tt       1.2      27        bcs
 typical_wcs    tt       1.2      27        wcs
 =============  =======  =======  ========  =============
 
-Every figure in this section comes from the run of ``make crossings`` on
-2026-12-21 at commit 55970f6 with local changes, which ran each bench with
-``signoff sim`` on one core, three at a time. The runs took 30.5 CPU minutes
-and 10.6 minutes of wall time. This file is written by
-``benches/crossings.py`` and is not edited by hand.
+Every figure in this document comes from the run of ``make crossings`` on
+2026-12-21 at commit 69b3280, which ran each bench with ``signoff sim`` on
+one core, three at a time. The runs took 35.2 CPU minutes and 14.7 minutes
+of wall time. This file is written by ``benches/crossings.py`` and is not
+edited by hand.
 
 The following files changed while the runs went, so a run that started later
 may have seen other circuits or benches than one that started earlier:
 
-* ``circuits/core.spice``
+* ``signoff/pending``
 
 2. Delay core span
 ==================
@@ -48,10 +48,10 @@ least), both in GHz.
 =============  ==========  ==========  ====================================
 Crossing       fmin (GHz)  fmax (GHz)  Verdict
 =============  ==========  ==========  ====================================
-fast_hot_1v1   1.09        12.1        works and meets core_fmin, core_fmax
-slow_cold_1v3  0.373       13.1        works and meets core_fmin, core_fmax
-typical_bcs    0.59        12.5        works and meets core_fmin, core_fmax
-typical_wcs    0.645       12.7        works and meets core_fmin, core_fmax
+fast_hot_1v1   2.16        12.4        works and meets core_fmin, core_fmax
+slow_cold_1v3  1.31        13.4        works and meets core_fmin, core_fmax
+typical_bcs    1.56        12.8        works and meets core_fmin, core_fmax
+typical_wcs    1.66        13          works and meets core_fmin, core_fmax
 =============  ==========  ==========  ====================================
 
 3. Edge path
@@ -72,29 +72,30 @@ pulse_energy (1 pJ at least).
 =============  ====  =======  =======  ======  ========  ==========  ==========  =============  =======
 Crossing       Word  Full     Shaped   Cycles  High (%)  Spread (%)  Pulse (pJ)  Combiner (pJ)  PA (pJ)
 =============  ====  =======  =======  ======  ========  ==========  ==========  =============  =======
-fast_hot_1v1   647   8, 8, 8  8, 4, 5  8       36 to 51  1.38        0.16        7.68           2.7
-slow_cold_1v3  633   8, 8, 8  8, 4, 5  8       34 to 44  5.48        0.24        9.98           3.1
-typical_bcs    654   8, 8, 8  8, 4, 5  8       33 to 46  1.05        0.18        8.76           2.7
-typical_wcs    none  none     none     none    none      none        none        none           none
+fast_hot_1v1   571   8, 8, 8  8, 4, 4  8       38 to 49  2.3         0.17        7.65           2.8
+slow_cold_1v3  559   8, 8, 8  8, 4, 5  8       36 to 45  3.84        0.25        9.91           3.2
+typical_bcs    579   8, 8, 8  8, 4, 4  8       35 to 45  2.71        0.19        8.71           2.9
+typical_wcs    564   8, 8, 8  8, 4, 5  8       36 to 44  3.82        0.21        8.72           2.8
 =============  ====  =======  =======  ======  ========  ==========  ==========  =============  =======
 
 The verdicts follow, one for each crossing.
 
-=============  ==============================================================================================================================================================================================================================================================================
+=============  ==========================================================================================================================================
 Crossing       Verdict
-=============  ==============================================================================================================================================================================================================================================================================
-fast_hot_1v1   misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 1.38 % against 1 % at most; pulse_energy 0.162 pJ against 1 pJ at least
-slow_cold_1v3  misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 5.48 % against 1 % at most; pulse_energy 0.236 pJ against 1 pJ at least
-typical_bcs    misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 1.05 % against 1 % at most; pulse_energy 0.181 pJ against 1 pJ at least
-typical_wcs    did not complete: the command of bench slice exited with 1: slice: /work/main/build/crossings/typical_wcs-slice/spec/slice/typical_wcs/search_640.sp: ngspice failed (singular matrix); see /work/main/build/crossings/typical_wcs-slice/spec/slice/typical_wcs/search_640.log
-=============  ==============================================================================================================================================================================================================================================================================
+=============  ==========================================================================================================================================
+fast_hot_1v1   misses period_var 2.3 % against 1 % at most; pulse_energy 0.166 pJ against 1 pJ at least
+slow_cold_1v3  misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 3.84 % against 1 % at most; pulse_energy 0.248 pJ against 1 pJ at least
+typical_bcs    misses period_var 2.71 % against 1 % at most; pulse_energy 0.188 pJ against 1 pJ at least
+typical_wcs    misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 3.82 % against 1 % at most; pulse_energy 0.21 pJ against 1 pJ at least
+=============  ==========================================================================================================================================
 
 The slice bench also applies its own limits on high time, floating drive
 nodes and antenna cycles, and reported the following:
 
-* fast_hot_1v1: full: high time 35.7 to 51.4 %; full: high time 37.3 to 49.6 %; full: high time 37.8 to 49.2 %; shaped: sub-pulses [8, 4, 5] against [8, 4, 4]; shaped: 4 cycles at rfout
-* slow_cold_1v3: full: high time 34.4 to 43.0 %; full: high time 35.6 to 43.9 %; full: high time 35.9 to 43.9 %; shaped: sub-pulses [8, 4, 5] against [8, 4, 4]; shaped: 4 cycles at rfout
-* typical_bcs: full: high time 32.7 to 45.8 %; full: high time 34.3 to 44.7 %; full: high time 34.8 to 44.5 %; shaped: sub-pulses [8, 4, 5] against [8, 4, 4]; shaped: 4 cycles at rfout
+* fast_hot_1v1: full: high time 37.7 to 46.3 %; full: high time 38.5 to 49.3 %; full: high time 38.8 to 49.1 %; shaped: 4 cycles at rfout
+* slow_cold_1v3: full: high time 36.1 to 42.3 %; full: high time 37.2 to 44.8 %; full: high time 37.4 to 44.8 %; shaped: sub-pulses [8, 4, 5] against [8, 4, 4]; shaped: 4 cycles at rfout
+* typical_bcs: full: high time 35.2 to 41.7 %; full: high time 35.6 to 45.0 %; full: high time 35.9 to 44.8 %; shaped: 4 cycles at rfout
+* typical_wcs: full: high time 35.6 to 42.0 %; full: high time 36.8 to 44.4 %; full: high time 37.0 to 44.4 %; shaped: sub-pulses [8, 4, 5] against [8, 4, 4]; shaped: 4 cycles at rfout
 
 4. Bias and decoupling
 ======================
@@ -108,9 +109,9 @@ supply, against standby (1 uW at most, stretch), of which it is one share.
 =============  =========  ===============  ============  ========  ===============  ============  ==========  ===========  =====================================
 Crossing       Bias (uA)  Zero start (us)  Restart (us)  Off (nA)  Decap leak (nA)  R vddc (ohm)  C vdd (pF)  C vddc (pF)  Verdict
 =============  =========  ===============  ============  ========  ===============  ============  ==========  ===========  =====================================
-fast_hot_1v1   6.08       0.722            0.665         3.99      5.93             92.1          324         318          works and meets bias_startup, standby
+fast_hot_1v1   6.08       0.722            0.663         3.99      5.93             92.1          324         318          works and meets bias_startup, standby
 slow_cold_1v3  4.13       0.773            0.184         0.181     0.508            79.4          301         308          works and meets bias_startup, standby
-typical_bcs    5.7        0.775            0.643         0.47      1.4              86.7          313         313          works and meets bias_startup, standby
+typical_bcs    5.7        0.779            0.643         0.47      1.4              86.7          313         313          works and meets bias_startup, standby
 typical_wcs    4.35       0.745            0.469         0.47      1.4              86.7          313         313          works and meets bias_startup, standby
 =============  =========  ===============  ============  ========  ===============  ============  ==========  ===========  =====================================
 
@@ -124,26 +125,26 @@ figure that it prints at its end.
 =============  =====  ====  ========  =========  ==========
 Crossing       Bench  Exit  Complete  CPU (min)  Wall (min)
 =============  =====  ====  ========  =========  ==========
-fast_hot_1v1   slice  1     yes       7.6        7.7
-slow_cold_1v3  slice  1     yes       8.4        8.5
-typical_bcs    slice  1     yes       8.1        8.2
-typical_wcs    slice  1     no        1.4        1.5
-fast_hot_1v1   span   0     yes       0.5        0.5
-slow_cold_1v3  span   0     yes       0.5        0.5
-typical_bcs    span   0     yes       0.5        0.5
-typical_wcs    span   0     yes       0.5        0.5
-fast_hot_1v1   bias   0     yes       0.8        0.8
-slow_cold_1v3  bias   0     yes       0.7        0.8
-typical_bcs    bias   0     yes       0.7        0.7
-typical_wcs    bias   0     yes       0.7        0.7
+fast_hot_1v1   slice  1     yes       8.3        8.3
+slow_cold_1v3  slice  1     yes       8.8        8.8
+typical_bcs    slice  1     yes       8.3        8.3
+typical_wcs    slice  1     yes       6.4        6.4
+fast_hot_1v1   span   0     yes       0.3        0.3
+slow_cold_1v3  span   0     yes       0.4        0.3
+typical_bcs    span   0     yes       0.4        0.4
+typical_wcs    span   0     yes       0.4        0.4
+fast_hot_1v1   bias   0     yes       0.5        0.5
+slow_cold_1v3  bias   0     yes       0.5        0.5
+typical_bcs    bias   0     yes       0.5        0.5
+typical_wcs    bias   0     yes       0.5        0.5
 =============  =====  ====  ========  =========  ==========
 
 The following cases do not work or miss a row:
 
-* fast_hot_1v1, slice: misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 1.38 % against 1 % at most; pulse_energy 0.162 pJ against 1 pJ at least
-* slow_cold_1v3, slice: misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 5.48 % against 1 % at most; pulse_energy 0.236 pJ against 1 pJ at least
-* typical_bcs, slice: misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 1.05 % against 1 % at most; pulse_energy 0.181 pJ against 1 pJ at least
-* typical_wcs, slice: did not complete: the command of bench slice exited with 1: slice: /work/main/build/crossings/typical_wcs-slice/spec/slice/typical_wcs/search_640.sp: ngspice failed (singular matrix); see /work/main/build/crossings/typical_wcs-slice/spec/slice/typical_wcs/search_640.log
+* fast_hot_1v1, slice: misses period_var 2.3 % against 1 % at most; pulse_energy 0.166 pJ against 1 pJ at least
+* slow_cold_1v3, slice: misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 3.84 % against 1 % at most; pulse_energy 0.248 pJ against 1 pJ at least
+* typical_bcs, slice: misses period_var 2.71 % against 1 % at most; pulse_energy 0.188 pJ against 1 pJ at least
+* typical_wcs, slice: misses shaped word: sub-pulses 8, 4, 5 against 8, 4, 4; period_var 3.82 % against 1 % at most; pulse_energy 0.21 pJ against 1 pJ at least
 
 The rows period_var, pulse_energy also stand in the list of open items, for
 the five corners.

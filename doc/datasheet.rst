@@ -24,10 +24,11 @@ network with coils of Q = 10 drives the antenna. A sequencer of kit
 standard cells times the divider phases around each trigger, and a
 constant-gm cell biases the amplifier's head and tail devices.
 
-All figures in this sheet come from schematic netlists with estimated wire
-loads. Each names the run that made it. The rows of the specification at
-all five corners are tabulated in the project README from the latest
-sign-off run.
+The delay core is drawn, and the chain and pulser figures in this sheet
+come from its extracted netlist, with every other block as a schematic with
+estimated wire loads, unless a figure says otherwise. Each figure names the
+run that made it. The rows of the specification at all five corners are
+tabulated in the project README from the latest sign-off run.
 
 2. Pins
 =======
@@ -149,7 +150,8 @@ same area and perimeter, and the fingers of one transistor into one
 instance with their count in ng (Design failures, item 33). signoff checks
 that the merged netlist still matches the schematic and holds Magic's
 capacitance, and every configuration simulates it. The table gives the
-figures of the drawing.
+figures of the drawing from the core configuration's sign-off in the CI
+run named in the README.
 
 ==================================  ===============
 Figure                              Value
@@ -234,6 +236,16 @@ on, so it holds the node low after step 15 until the rest device takes over
 on the return wave. It keeps the strength and drain load of the other
 stacks. The rest NMOS holds the node low outside the burst.
 
+The weight-1 slice has the pull-down stacks and gate buffers of the
+weight-2 slice. With the shaped word it runs alone at sub-pulse 0, where
+its node works into the MIMs of the resting slices, and with 6 um stacks
+its falls stayed under 50 mV at slow_hot (Design failures, item 30). The
+pull-up stacks and the coupling MIM still set the antenna amplitude: each
+slice alone at slow_hot gave amplitudes of 1, 1.72 and 3.26 in the slice
+block bench. Every gate buffer has two
+fingers per unit of weight, so the weight-1 buffers share their drains
+like the wider ones.
+
 The pull-up stacks share an upper rail, fed from vdd through a head PMOS,
 and the pull-down stacks a lower rail, returned to vss through a tail NMOS.
 Both devices run in triode from the bias cell's vbp and vbn, and each inner
@@ -272,31 +284,31 @@ energy is taken in the antenna, and combiner and PA energy from their
 supplies over one burst.
 
 The table gives the figures with the full shape word (level 7 for every
-sub-pulse) from the runs of 2026-12-21 on the schematic
+sub-pulse) from the runs of 2026-12-21 on the present edge path, with the
+schematic core of that day
 (``signoff sim benches/blocks/blocks.toml slice --corner CORNER``). The
 sub-pulses are given for the slices of weight 1, 2 and 4, and the high time
 over all three drive nodes.
 
-===================  ========  ========  =========  =====
-Figure               typical   slow_hot  fast_cold  Unit
-===================  ========  ========  =========  =====
-Word                 601       925       312
-Carrier, drive node  7.40      7.81      6.43       GHz
-Sub-pulses           8, 8, 8   2, 8, 8   8, 8, 8
-Cycles at rfout      8         8         8
-High time (%)        34 to 44  41 to 50  34 to 43
-Period spread (%)    2.4       7.9       3.0
-Pulse energy         0.19      0.07      0.44       pJ
-Combiner energy      8.8       7.1       10.8       pJ
-PA energy            2.7       1.3       5.6        pJ
-===================  ========  ========  =========  =====
+===================  ========  ========  =====
+Figure               typical   slow_hot  Unit
+===================  ========  ========  =====
+Word                 572       899
+Sub-pulses           8, 8, 8   8, 8, 8
+Cycles at rfout      8         8
+High time (%)        35 to 45  43 to 51
+Period spread (%)    1.8       7.1
+Pulse energy         0.20      0.07      pJ
+Combiner energy      8.7       7.0       pJ
+PA energy            2.8       1.4       pJ
+===================  ========  ========  =====
 
-The carrier at the drive nodes is about 2 % below the segment's at the same
-word, because the segment carries a capacitor estimate of the tap's load.
-At slow_hot the weight-1 slice keeps only two of its eight sub-pulses, and
-its period spread is that of the other two slices. Those two show all eight
-and rfout shows eight cycles. The combiner and PA energies cover the launch
-wave only; the return wave costs about as much again.
+With the shaped word (1, 3, 5, 7, 7, 5, 3, 1) the slices show 8, 4 and 4
+sub-pulses at slow_hot and 8, 4 and 5 at typical, where the resting
+weight-4 node is kicked by about 60 mV through pa_out. The bench also
+fails its own checks of the high time and of six cycles at rfout for the
+shaped word, which gives three or four. The combiner and PA energies cover
+the launch wave only; the return wave costs about as much again.
 
 10. Bias
 ========
@@ -321,8 +333,8 @@ bias block bench on the committed bias cell
 ==============  =====  =========  ========  ========  =========
 Figure          typ    slow_cold  slow_hot  fast_hot  fast_cold
 ==============  =====  =========  ========  ========  =========
-Settling (us)   STARTUP_ROW
-Bias (uA)       IBIAS_ROW
+Settling (us)   1.05   1.37       1.31      1.00      1.00
+Bias (uA)       4.95   3.61       3.97      6.78      6.15
 Restart (us)    0.58   0.80       0.87      0.32      0.24
 ==============  =====  =========  ========  ========  =========
 
@@ -353,18 +365,18 @@ and C_R (section 5).
 
 The table compares this build with the transmitter of A Fully Integrated
 Programmable 6.0–8.5-GHz UWB IR Transmitter Front-End for Energy-Harvesting
-Devices, section IV. The figures of this build come from the sign-off run of
-2026-12-21 (commit 4d7b0dc) at typical, on the schematic. The supply energy
+Devices, section IV. The figures of this build come from the clean-clone CI
+run named in the README, at typical, on the extracted core. The supply energy
 is the whole pulser's over one 500 ns period at the 7.5 GHz word, refresh of
 the dividers, sequencer and bias included.
 
 ========================  ===================  ===============================
 Figure                    Published            This build
 ========================  ===================  ===============================
-Pulse energy              1.8 pJ               0.18 pJ
-Supply energy per pulse   63 pJ at 7.5 GHz     60.2 pJ at 7.38 GHz
-Tuning resolution         28 MHz               14.7 MHz largest step
-Static power              380 nW               33 nW in standby (1.02 uW at
+Pulse energy              1.8 pJ               0.19 pJ
+Supply energy per pulse   63 pJ at 7.5 GHz     73.3 pJ at 7.41 GHz
+Tuning resolution         28 MHz               19.3 MHz largest step
+Static power              380 nW               54 nW in standby (2.07 uW at
                                                fast_hot)
 ========================  ===================  ===============================
 
@@ -374,15 +386,16 @@ Static power              380 nW               33 nW in standby (1.02 uW at
 The following items are open in this build:
 
 * The pulse energy is far below the 1 pJ that the specification requires,
-  at every corner of section 9.
+  at every corner.
 * The period spread at the drive nodes is above 1 %. The first sub-pulse
   period at a node is off the others while the node's mean climbs from its
   rest level.
-* At slow_hot the weight-1 slice misses sub-pulses. Each stack is fully on
-  for only about 25 ps there, and the node carries the drains of all 17 of
-  its devices.
-* The high time at the drive nodes stays short of 50 % at typical and
-  fast_cold. It follows t_f / (t_r + t_f) of the chain, and t_r/t_f of the
-  unit is above 1 (section 4).
-* Supply energy is 60.2 pJ per pulse at typical, just above the 60 pJ row.
-* Standby power is 1.02 uW at fast_hot, just above the 1 uW stretch row.
+* The high time at the drive nodes stays short of 50 %. It follows
+  t_f / (t_r + t_f) of the chain, and t_r/t_f of the unit is above 1
+  (section 4).
+* Supply energy is 73.3 pJ per pulse at typical on the extracted core,
+  against 60 pJ. The drawn divider's trims and C_R raise its MIM to
+  6.39 pF per core (section 5).
+* Standby power is 2.07 uW at fast_hot, against the 1 uW stretch row. The
+  PA head leaks 0.74 uA with its gate at vdd.
+* The MIM area is over the block's budget (section 11).

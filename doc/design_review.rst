@@ -121,8 +121,8 @@ DR16   A 40 ns SHARE does not settle at slow_cold,   high         SHARE of 6 clk
                                                                   12 cycles.                                            divider and segment runs with 50 MHz phases
                                                                                                                         (20 ns) and SHARE of 6 cycles
 DR17   Carry margin lost at the bcs cap corner       medium       Trims set from the extracted core at fast_cold,       ``tune.carry_min_lsb`` and
-       (255/256 and 767/768 at 0.12 LSB at                        where every carry reads 0.57 LSB or more.             ``tune.step_min_mhz`` at the fast corners,
-       fast_cold)                                                                                                       every carry printed
+       (255/256 and 767/768 at 0.12 LSB at                        where every carry reads 0.57 LSB or more in the CI    ``tune.step_min_mhz`` at the fast corners,
+       fast_cold)                                                 run named in the README.                              every carry printed
 DR18   The tune bench drops stalled words, its       high         Each segment run waits 12 ns, and a word whose        ``tune.direct_error_mhz``, 0.06 to 0.45 MHz
        tolerance swamps the 2 MHz check, and it                   carrier cannot be measured fails the bench. Direct    at the five corners; ``tune.cpu_min``, about
        takes 12 to 14 CPU minutes                                 runs at reltol 1e-5 at the largest step and three     5.5 to 6.1 per corner

@@ -284,9 +284,13 @@ come from block benches at the typical corner unless a corner is named.
     The burst bench at typical then read 70.9 pJ per pulse. Shorter
     stripes and trims placed on the column edges took 0.1 fF off each
     fine node and brought the trims to 1.02 pF and the MIM to 6.39 pF per
-    core (second supply-energy attempt). The rest of the fixed charge sits
-    in the Metal2 node lines and the drain pads, which only a new fine
-    switch arrangement can remove.
+    core (second supply-energy attempt). With the fingers joined as in
+    entry 33 the units run faster, the 7.5 GHz word sits at a lower V_res,
+    and the burst bench at typical reads 73.3 pJ. The rest of the fixed
+    charge sits in the Metal2 node lines and the drain pads, which only a
+    new fine switch arrangement can remove. Slower units, which would put
+    the 7.5 GHz word nearer vdd where a refresh moves less charge, are the
+    other lever.
 
 33. Extracted core, one device per MIM cell and per finger
     Magic gives every MIM cell of the divider its own cap_cmim, about
@@ -314,3 +318,12 @@ come from block benches at the typical corner unless a corner is named.
     modules under fixed names in the temporary folder and removes them
     afterwards. Every KLayout run of the Makefile now has a temporary
     folder of its own.
+
+36. Burst bench, timestep too small with the extracted cores
+    With the extracted cores the whole-pulser run stopped with 'timestep
+    too small' on vdd at 185 ns at slow_cold, while the first precharge
+    filled the reservoirs, and at 367 ns at fast_cold. The same deck ran
+    through with the schematic core, or with the extracted core's coupling
+    capacitors between signal nets left out, and the default solver did
+    not help at slow_cold. A shunt of 1 Tohm from every node to ground
+    (rshunt), 1 pA per volt, carried the run through.

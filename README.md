@@ -40,41 +40,64 @@ drive node of each slice therefore toggles once for every chain edge.
 
 ## Results
 
-The table gives the figures of the runs named in it, all on schematic
-netlists with estimated wire loads and transistors throughout. The whole
-pulser serves all three triggers at typical. Rows that are not met stand in
-`signoff/pending` with their reasons.
+The first table gives every row of the specification from the clean-clone
+CI run of commit RUNCOMMIT on 2026-12-21 (`.ci/run`, SIGNOFF OPEN), with the
+drawn core as extracted and every other block as a schematic with estimated
+wire loads. Rows that are not met stand in `signoff/pending` with their
+reasons, and the design failures in doc/failures.rst record the attempts.
 
-| Row | Limit | Figure (typical / slow_hot / slow_cold / fast_hot / fast_cold) | Netlist | Run |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| function | 0 errors | 0 / 2 / 0 / 0 / 0 | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| tune_fmin | 6.5 GHz at most | 1.35 / 0.62 / 0.31 / 3.21 / 2.66 GHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| tune_fmax | 8.0 GHz at least | 12.62 / 8.85 / 9.25 / 15.74 / 17.05 GHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| fine_step | 28 MHz at most | 14.7 / 11.5 / 13.3 / 15.8 / 18.4 MHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| monotonic | 0 MHz at least | 3.61 / 2.06 / 1.58 / 5.25 / 5.39 MHz | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| period_var | 1 % at most | 2.90 / none / 8.51 / 3.70 / 2.51 % | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| unit_mismatch | 1.5 % sigma at most | 1.49 % (25 samples, typical) | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| pulse_energy | 1 pJ at least | 0.18 / none / 0.06 / 0.35 / 0.40 pJ | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| supply_energy | 60 pJ at most | 60.2 pJ (typical) | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| bias_startup | 2.0 us at most | 1.03 / 1.28 / 1.35 / 1.00 / 1.00 us | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
-| standby (stretch) | 1 uW at most | 0.033 / 0.016 / 0.004 / 1.015 / 0.119 uW | schematic | sign-off run of 2026-12-21, commit 4d7b0dc |
+| Row | Limit | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 | | | | |
+| function | 0 errors | 0 | 0 | 0 | 0 | 0 |
+| tune_fmin | 6.5 GHz at most | 1.71 | 0.77 | 0.41 | 4.01 | 3.38 |
+| tune_fmax | 8.0 GHz at least | 15.34 | 10.67 | 11.22 | 19.22 | 20.89 |
+| fine_step | 28 MHz at most | 19.3 | 18.7 | 21.5 | 21.2 | 24.8 |
+| monotonic | 0 MHz at least | 5.43 | 3.06 | 2.42 | 7.56 | 7.88 |
+| period_var | 1 % at most | 3.70 | 5.73 | 5.58 | 3.30 | 3.08 |
+| unit_mismatch | 1.5 % sigma at most | 0.97 (25 samples) | | | | |
+| pulse_energy | 1 pJ at least | 0.19 | 0.07 | 0.07 | 0.35 | 0.41 |
+| supply_energy | 60 pJ at most | 73.3 | | | | |
+| bias_startup | 2.0 us at most | 1.05 | 1.31 | 1.37 | 1.00 | 1.00 |
+| core_fmin (core configuration) | 6.5 GHz at most | 1.71 | 0.77 | 0.41 | 4.01 | 3.38 |
+| core_fmax (core configuration) | 8.0 GHz at least | 15.34 | 10.67 | 11.22 | 19.22 | 20.89 |
+| standby (stretch) | 1 uW at most | 0.054 | 0.028 | 0.005 | 2.069 | 0.184 |
 
-At slow_hot the weight-1 slice shows 7 of its 8 sub-pulses in the 7.5 GHz
-burst, so that burst gives no period or energy figure there (none); the
-slice block bench reads 0.07 pJ at slow_hot with the 8.0 GHz word. The
-model, logic and flow rows have no bench yet. `signoff/pending` gives the
-reason for every open row, and the design failures in doc/ record the
-attempts.
+The core configuration passes DRC, LVS and extraction on the drawn core, and
+both planted faults of the core fail what they aim at (SIGNOFF PASS for
+signoff/core.toml). The model, logic and flow rows have no bench yet.
+
+The second table sets the tuning and period figures of the extracted core
+beside those of the schematic core, which carried estimated landing and
+wire loads, C_R of 2.39 pF and 0.35 pF of carry trims (sign-off run of
+commit 4d7b0dc, 2026-12-21). The drawn core needed 1.02 pF of trims and
+C_R of 3.15 pF (datasheet, section 5), which widens its range and its
+steps.
+
+| Figure | Netlist | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| tune_fmin (GHz) | extracted | 1.71 | 0.77 | 0.41 | 4.01 | 3.38 |
+| | schematic | 1.35 | 0.62 | 0.31 | 3.21 | 2.66 |
+| tune_fmax (GHz) | extracted | 15.34 | 10.67 | 11.22 | 19.22 | 20.89 |
+| | schematic | 12.62 | 8.85 | 9.25 | 15.74 | 17.05 |
+| fine_step (MHz) | extracted | 19.3 | 18.7 | 21.5 | 21.2 | 24.8 |
+| | schematic | 14.7 | 11.5 | 13.3 | 15.8 | 18.4 |
+| monotonic (MHz) | extracted | 5.43 | 3.06 | 2.42 | 7.56 | 7.88 |
+| | schematic | 3.61 | 2.06 | 1.58 | 5.25 | 5.39 |
+| period_var (%) | extracted | 3.70 | 5.73 | 5.58 | 3.30 | 3.08 |
+| | schematic | 2.90 | none | 8.51 | 3.70 | 2.51 |
+| unit_mismatch (% sigma) | extracted | 0.97 | | | | |
+| | schematic | 1.49 | | | | |
+
+In the schematic run the weight-1 slice missed a sub-pulse at slow_hot, so
+that burst gave no period figure (none).
 
 CI holds the whole run within 180 CPU minutes so that it also lands on a
-2-core machine. The sign-off run of commit 4d7b0dc took 150.9 CPU minutes
-(user and system) and 22 minutes on eight cores: burst 99, tune 31 and
-mismatch 13 (25 samples) minutes, and about 9 for standby, start-up, span,
-the build and the tests together. A second clean-clone run with the same
-benches (commit f7c1bc1) took 177.2 CPU minutes in 27 minutes; the bench
-figures move by about 15 % with the load of the machine, so the margin to
-the budget is small. CI prints each bench's CPU minutes at every corner.
+2-core machine, and prints each bench's CPU minutes at every corner. The run
+of commit RUNCOMMIT took RUNCPU CPU minutes (user and system) in RUNWALL minutes
+on eight cores: burst RUNBURST, tune 22.5 and mismatch 10.8 (25 samples)
+minutes, and the rest for standby, start-up, the core configuration with its
+faults, the build and the tests.
 
 ## Use
 
