@@ -41,7 +41,7 @@ drive node of each slice therefore toggles once for every chain edge.
 ## Results
 
 The first table gives every row of the specification from the clean-clone
-CI run of commit RUNCOMMIT on 2026-12-21 (`.ci/run`, SIGNOFF OPEN), with the
+CI run of commit 99e9c79 on 2026-12-21 (`.ci/run`, SIGNOFF OPEN), with the
 drawn core as extracted and every other block as a schematic with estimated
 wire loads. Rows that are not met stand in `signoff/pending` with their
 reasons, and the design failures in doc/failures.rst record the attempts.
@@ -94,8 +94,8 @@ that burst gave no period figure (none).
 
 CI holds the whole run within 180 CPU minutes so that it also lands on a
 2-core machine, and prints each bench's CPU minutes at every corner. The run
-of commit RUNCOMMIT took RUNCPU CPU minutes (user and system) in RUNWALL minutes
-on eight cores: burst RUNBURST, tune 22.5 and mismatch 10.8 (25 samples)
+of commit 99e9c79 took 154.5 CPU minutes (user and system) in 22 minutes
+on eight cores: burst 98.1, tune 29.9 and mismatch 13.2 (25 samples)
 minutes, and the rest for standby, start-up, the core configuration with its
 faults, the build and the tests.
 
