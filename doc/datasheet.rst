@@ -41,8 +41,11 @@ Pin             Direction  Function
 vdd, vss        supply     1.1 to 1.3 V
 clk             in         sequencer clock, 32 MHz nominal, 50 MHz at most
 rst_n           in         asynchronous reset, low active, released on clk
-en              in         enable, low is standby with or without clk
-trig            in         a rising edge launches one burst
+en              in         enable, low is standby, entered without clk (stop
+                           clk for the standby draw, section 3)
+trig            in         a rising edge launches one burst. trig is sampled
+                           on clk, so it must stay high, and then low, for
+                           more than one clk period each
 tune[9:0]       in         tuning word D, static in IDLE
 shape[23:0]     in         bits 3i to 3i+2 set the amplitude of sub-pulse i
 ready           out        high when a trigger will be taken
@@ -75,8 +78,12 @@ RELEASE    1              fire low, the return wave runs back
 
 A trigger reaches fire 11 to 12 clk cycles after its edge. The next trigger
 is accepted 15 cycles after the last, which allows 2.13 MHz at a 32 MHz
-clk. ready is high while a trigger will be taken, and a trigger that
-arrives while ready is low is ignored. Unused phase codes decode to IDLE.
+clk, and a trigger that arrives earlier is ignored. ready does not count
+the trigger synchroniser, so it rises three clk cycles after the next
+trigger can be taken, 17 to 18 cycles after the last taken trigger. A host
+that waits for ready therefore stays below 2 MHz at the 32 MHz clk. At
+2 MHz the triggers must be spaced by the accept spacing. Unused phase codes
+decode to IDLE.
 
 The en pin clears its synchroniser and a wake flop asynchronously, so en
 low puts the pulser in standby at once, without clk. In standby bias_en is
@@ -85,6 +92,11 @@ Every divider then grounds its reservoir through its own plates (share and
 pull-downs on, pull-ups and recharge off), so no unit input is left
 floating. Waking takes three clk edges, after which the sequencer stays in
 IDLE for a full precharge before ready rises.
+
+The standby figures of this sheet hold with clk stopped. With en low the
+wake path's clock gate stays open and the trigger synchroniser sees every
+clk edge, so a running clk costs microwatts in standby, and clk should be
+stopped.
 
 The reset synchroniser, the en synchroniser with the wake flop, and the
 state machine with its phase flags each run on a kit clock gate
@@ -123,8 +135,18 @@ ISOLATE the reservoir holds
 with C_f the charge of one LSB cell including its node, about 2.2 fF. The
 MIM on the reservoir and the divider adds up to 6.39 pF per core, and the
 ratio C_R/C_tot is about 0.48, so V_res spans about 0.48 vdd to vdd over
-the word. The core is drawn (section 5), and every figure of the chain in
-this datasheet comes from its extracted netlist unless it says schematic.
+the word. V_res is a fixed fraction of vdd, so the word must be set for the
+supply in use. Only droop during the burst is held off. The core is drawn
+(section 5), and every figure of the chain in this datasheet comes from its
+extracted netlist unless it says schematic.
+
+The tuning rows in the README (tune_fmin, tune_fmax, core_fmin and
+core_fmax) are the chain's own carrier at words 0 and 1023, read on a chain
+segment with a capacitor in place of each level-shifter tap. The taps fail
+at the lowest words. On the chain of extracted cores with its taps at
+word 0, the odd (common-gate) taps did not switch at the slow corners, and
+at typical the step lines left out of order. A burst reaches rfout only for
+words in and near the band.
 
 5. Drawn core
 =============
@@ -376,8 +398,8 @@ Figure                    Published            This build
 Pulse energy              1.8 pJ               0.19 pJ
 Supply energy per pulse   63 pJ at 7.5 GHz     73.3 pJ at 7.41 GHz
 Tuning resolution         28 MHz               19.3 MHz largest step
-Static power              380 nW               54 nW in standby (2.07 uW at
-                                               fast_hot)
+Static power              380 nW               54 nW in standby with clk
+                                               stopped (2.07 uW at fast_hot)
 ========================  ===================  ===============================
 
 13. Open items
@@ -396,6 +418,10 @@ The following items are open in this build:
 * Supply energy is 73.3 pJ per pulse at typical on the extracted core,
   against 60 pJ. The drawn divider's trims and C_R raise its MIM to
   6.39 pF per core (section 5).
-* Standby power is 2.07 uW at fast_hot, against the 1 uW stretch row. The
-  PA head leaks 0.74 uA with its gate at vdd.
+* Standby power is 2.07 uW at fast_hot with clk stopped, against the 1 uW
+  stretch row. The PA head leaks 0.74 uA with its gate at vdd.
+* Without the trap at twice the carrier, the second harmonic at rfout is
+  less than 30 dB below the carrier in whole-pulser runs on transistors,
+  which fails its stretch row. The model that measures the row is not
+  written yet.
 * The MIM area is over the block's budget (section 11).

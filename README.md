@@ -11,7 +11,10 @@ from a chain of sixteen inverter delay units, each running from its own
 reservoir capacitor. Before every burst a 10-bit switched capacitive divider
 of cap_cmim sets that reservoir's voltage and is then isolated, so supply
 droop during the burst cannot move the unit delays and the tuning word moves
-the carrier in steps of one divider LSB.
+the carrier in steps of one divider LSB. The reservoir voltage is a fixed
+fraction of vdd, so the carrier at a given word follows the supply, and the
+word must be set for the supply in use. Only droop during the burst is held
+off.
 
 ```
    clk trig en rst_n   tune[9:0]                 shape[23:0]
@@ -61,7 +64,13 @@ reasons, and the design failures in doc/failures.rst record the attempts.
 | bias_startup | 2.0 us at most | 1.05 | 1.31 | 1.37 | 1.00 | 1.00 |
 | core_fmin (core configuration) | 6.5 GHz at most | 1.71 | 0.77 | 0.41 | 4.01 | 3.38 |
 | core_fmax (core configuration) | 8.0 GHz at least | 15.34 | 10.67 | 11.22 | 19.22 | 20.89 |
-| standby (stretch) | 1 uW at most | 0.054 | 0.028 | 0.005 | 2.069 | 0.184 |
+| standby (stretch), clk stopped | 1 uW at most | 0.054 | 0.028 | 0.005 | 2.069 | 0.184 |
+
+The tuning rows (tune_fmin, tune_fmax, core_fmin and core_fmax) are the
+chain's own carrier at words 0 and 1023, read on a chain segment with a
+capacitor in place of each level-shifter tap. They are not the tuning range
+at rfout. The taps fail at the lowest words, so a burst reaches rfout only
+for words in and near the band.
 
 The core configuration passes DRC, LVS and extraction on the drawn core, and
 both planted faults of the core fail what they aim at (SIGNOFF PASS for
@@ -72,7 +81,8 @@ beside those of the schematic core, which carried estimated landing and
 wire loads, C_R of 2.39 pF and 0.35 pF of carry trims (sign-off run of
 commit 4d7b0dc, 2026-12-21). The drawn core needed 1.02 pF of trims and
 C_R of 3.15 pF (datasheet, section 5), which widens its range and its
-steps.
+steps. The tuning figures of both netlists come from the chain segment,
+without the taps.
 
 | Figure | Netlist | typical | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|---|
